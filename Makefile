@@ -1,17 +1,23 @@
 # JELPA make targets
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/jelpa.sim
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
+CROSSED := slow_cold_high fast_hot_low hbt_slow_passives_fast hbt_fast_passives_slow
 
-.PHONY: setup sweep test sweep-full sweep-cw stability-sweep mag plots clean
+# The posts that signoff starts as python3 must find the project's environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# Python packages of the measurement code
+.PHONY: setup sweep test sweep-full sweep-cw stability-sweep crossed mag plots clean
+
+# Python packages of the measurement code, in the project's virtual environment
 setup: build/setup.stamp
 build/setup.stamp: requirements.txt
 	mkdir -p build
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -45,10 +51,23 @@ sweep-cw: setup
 	$(SIGNOFF) sim sweeps/sweeps.toml cw --corner tt
 
 # sparam with the lead inductances at zero, the estimate and twice it
+# A missed K row still prints its figures; a run that printed no k_min failed.
 stability-sweep: setup
-	-$(SIGNOFF) sim sweeps/sweeps.toml sparam_no_leads --corner tt
-	-$(SIGNOFF) sim signoff/jelpa.toml sparam --corner tt
-	-$(SIGNOFF) sim signoff/jelpa.toml sparam_leads --corner tt
+	@for run in "sweeps/sweeps.toml sparam_no_leads" "signoff/jelpa.toml sparam" "signoff/jelpa.toml sparam_leads"; do \
+	  echo "== $$run"; \
+	  $(SIGNOFF) sim $$run --corner tt | tee build/stability.log; \
+	  grep -q "k_min=" build/stability.log || { echo "$$run printed no k_min"; exit 1; }; \
+	done
+
+# Shortest benches at the crossed corners, outside sign-off
+crossed: setup
+	@for corner in $(CROSSED); do \
+	  for bench in quiescent tone sparam; do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim sweeps/crossed.toml $$bench --corner $$corner | tee build/crossed.log; \
+	    grep -q "$$bench $$corner:" build/crossed.log || { echo "$$bench printed nothing at $$corner"; exit 1; }; \
+	  done; \
+	done
 
 # One-stage MAG and U of a driver stage and the stack
 mag: setup

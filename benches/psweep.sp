@@ -20,20 +20,20 @@ viref iref_source iref 0
 rref iref 0 1meg
 
 * 2 x 50 ohm antiphase source
-* Available power from -22 to +8 dBm in 20 levels of 1.58 dB, each held
-* 0.5 ns after a 0.1 ns start, with 10 ps edges. The values are the open-circuit
-* amplitude of each side, sqrt(200 P).
+* Available power from -40 to +10 dBm: two small-signal levels at -40 and
+* -36 dBm, then 18 levels of 2.35 dB from -30 dBm, each held 0.5 ns after a
+* 0.1 ns start, with 10 ps edges. The top lies past saturation at every
+* corner. The values are the open-circuit amplitude of each side,
+* sqrt(200 P).
 venvelope envelope 0 pwl(
-+ 0 0 100p 0.0355234 600p 0.0355234 610p 0.0426052
-+ 1100p 0.0426052 1110p 0.0510987 1600p 0.0510987 1610p 0.0612854
-+ 2100p 0.0612854 2110p 0.0735029 2600p 0.0735029 2610p 0.088156
-+ 3100p 0.088156 3110p 0.10573 3600p 0.10573 3610p 0.126808
-+ 4100p 0.126808 4110p 0.152088 4600p 0.152088 4610p 0.182407
-+ 5100p 0.182407 5110p 0.21877 5600p 0.21877 5610p 0.262383
-+ 6100p 0.262383 6110p 0.31469 6600p 0.31469 6610p 0.377425
-+ 7100p 0.377425 7110p 0.452666 7600p 0.452666 7610p 0.542907
-+ 8100p 0.542907 8110p 0.651138 8600p 0.651138 8610p 0.780945
-+ 9100p 0.780945 9110p 0.936629 9600p 0.936629 9610p 1.12335
++ 0 0 100p 0.00447214 600p 0.00447214 610p 0.00708786 1100p 0.00708786 1110p 0.0141421
++ 1600p 0.0141421 1610p 0.0185422 2100p 0.0185422 2110p 0.0243114
++ 2600p 0.0243114 2610p 0.0318754 3100p 0.0318754 3110p 0.041793 3600p 0.041793 3610p 0.0547962
++ 4100p 0.0547962 4110p 0.0718451 4600p 0.0718451 4610p 0.0941986
++ 5100p 0.0941986 5110p 0.123507 5600p 0.123507 5610p 0.161934 6100p 0.161934 6110p 0.212317
++ 6600p 0.212317 6610p 0.278377 7100p 0.278377 7110p 0.364989 7600p 0.364989 7610p 0.478549
++ 8100p 0.478549 8110p 0.627442 8600p 0.627442 8610p 0.822661 9100p 0.822661 9110p 1.07862
++ 9600p 1.07862 9610p 1.41421
 + )
 bsourcep sourcep 0 v = v(envelope)*sin(2*pi*fc*time)
 bsourcen sourcen 0 v = -v(sourcep)
@@ -48,34 +48,37 @@ xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 
 .option method=gear maxord=2
 .control
-save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive) i(vbias) i(viref) 
-+ v(xpa.e1p) v(xpa.e1n) v(xpa.c1p) v(xpa.c1n) v(xpa.e2p) v(xpa.e2n) v(xpa.c2p) v(xpa.c2n) v(xpa.e3p) 
-+ v(xpa.e3n) v(xpa.c3p) v(xpa.c3n) v(xpa.e4p) v(xpa.e4n) v(xpa.midp) v(xpa.midn) v(xpa.colp) 
-+ v(xpa.coln) @q.xpa.xd1.xq1p.qnpn13g2[ic] @q.xpa.xd1.xq2p.qnpn13g2[ic] @q.xpa.xd1.xq1n.qnpn13g2[ic] 
-+ @q.xpa.xd1.xq2n.qnpn13g2[ic] @q.xpa.xd2.xq1p.qnpn13g2[ic] @q.xpa.xd2.xq2p.qnpn13g2[ic] 
-+ @q.xpa.xd2.xq1n.qnpn13g2[ic] @q.xpa.xd2.xq2n.qnpn13g2[ic] @q.xpa.xd3.xq1p.qnpn13g2[ic] 
-+ @q.xpa.xd3.xq2p.qnpn13g2[ic] @q.xpa.xd3.xq1n.qnpn13g2[ic] @q.xpa.xd3.xq2n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xlow1p.qnpn13g2[ic] @q.xpa.xstack.xlow2p.qnpn13g2[ic] 
-+ @q.xpa.xstack.xlow1n.qnpn13g2[ic] @q.xpa.xstack.xlow2n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xup1p.qnpn13g2[ic] @q.xpa.xstack.xup2p.qnpn13g2[ic] @q.xpa.xstack.xup1n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xup2n.qnpn13g2[ic] l.xpa.xmid1.xlcp.l1#branch l.xpa.xmid1.xlcn.l1#branch 
-+ l.xpa.xmid2.xlcp.l1#branch l.xpa.xmid2.xlcn.l1#branch l.xpa.xmid3.xlcp.l1#branch 
-+ l.xpa.xmid3.xlcn.l1#branch l.xpa.xmout.xlcp.l1#branch l.xpa.xmout.xlcn.l1#branch 
+
+* Save what the post reads: ports, supplies, and each device row's nodes
+* and terminal straps.
+save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive) i(vbias) i(viref)
++ v(xpa.xd0.ep) v(xpa.xd0.en) v(xpa.xd0.cp) v(xpa.xd0.cn) @r.xpa.xd0.remitterp[i]
++ @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i] v(xpa.xd1.ep)
++ v(xpa.xd1.en) v(xpa.xd1.cp) v(xpa.xd1.cn) @r.xpa.xd1.remitterp[i] @r.xpa.xd1.rcollectorp[i]
++ @r.xpa.xd1.remittern[i] @r.xpa.xd1.rcollectorn[i] v(xpa.xd2.ep) v(xpa.xd2.en) v(xpa.xd2.cp)
++ v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
++ @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
++ @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
++ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.elp) v(xpa.xstack.eln) v(xpa.xstack.clp) v(xpa.xstack.cln)
++ @r.xpa.xstack.remitterp[i] @r.xpa.xstack.rcollectorp[i] @r.xpa.xstack.remittern[i]
++ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.eup) v(xpa.xstack.eun) v(xpa.xstack.cup)
++ v(xpa.xstack.cun) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
++ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorn[i]
 tran 0.1p 10.1n 0 0.2p
 set wr_singlescale
 set wr_vecnames
-wrdata psweep.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive) 
-+ i(vbias) i(viref) v(xpa.e1p) v(xpa.e1n) v(xpa.c1p) v(xpa.c1n) v(xpa.e2p) v(xpa.e2n) v(xpa.c2p) 
-+ v(xpa.c2n) v(xpa.e3p) v(xpa.e3n) v(xpa.c3p) v(xpa.c3n) v(xpa.e4p) v(xpa.e4n) v(xpa.midp) 
-+ v(xpa.midn) v(xpa.colp) v(xpa.coln) @q.xpa.xd1.xq1p.qnpn13g2[ic] @q.xpa.xd1.xq2p.qnpn13g2[ic] 
-+ @q.xpa.xd1.xq1n.qnpn13g2[ic] @q.xpa.xd1.xq2n.qnpn13g2[ic] @q.xpa.xd2.xq1p.qnpn13g2[ic] 
-+ @q.xpa.xd2.xq2p.qnpn13g2[ic] @q.xpa.xd2.xq1n.qnpn13g2[ic] @q.xpa.xd2.xq2n.qnpn13g2[ic] 
-+ @q.xpa.xd3.xq1p.qnpn13g2[ic] @q.xpa.xd3.xq2p.qnpn13g2[ic] @q.xpa.xd3.xq1n.qnpn13g2[ic] 
-+ @q.xpa.xd3.xq2n.qnpn13g2[ic] @q.xpa.xstack.xlow1p.qnpn13g2[ic] @q.xpa.xstack.xlow2p.qnpn13g2[ic] 
-+ @q.xpa.xstack.xlow1n.qnpn13g2[ic] @q.xpa.xstack.xlow2n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xup1p.qnpn13g2[ic] @q.xpa.xstack.xup2p.qnpn13g2[ic] @q.xpa.xstack.xup1n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xup2n.qnpn13g2[ic] l.xpa.xmid1.xlcp.l1#branch l.xpa.xmid1.xlcn.l1#branch 
-+ l.xpa.xmid2.xlcp.l1#branch l.xpa.xmid2.xlcn.l1#branch l.xpa.xmid3.xlcp.l1#branch 
-+ l.xpa.xmid3.xlcn.l1#branch l.xpa.xmout.xlcp.l1#branch l.xpa.xmout.xlcn.l1#branch 
+wrdata psweep.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive)
++ i(vbias) i(viref) v(xpa.xd0.ep) v(xpa.xd0.en) v(xpa.xd0.cp) v(xpa.xd0.cn) @r.xpa.xd0.remitterp[i]
++ @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i] v(xpa.xd1.ep)
++ v(xpa.xd1.en) v(xpa.xd1.cp) v(xpa.xd1.cn) @r.xpa.xd1.remitterp[i] @r.xpa.xd1.rcollectorp[i]
++ @r.xpa.xd1.remittern[i] @r.xpa.xd1.rcollectorn[i] v(xpa.xd2.ep) v(xpa.xd2.en) v(xpa.xd2.cp)
++ v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
++ @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
++ @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
++ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.elp) v(xpa.xstack.eln) v(xpa.xstack.clp) v(xpa.xstack.cln)
++ @r.xpa.xstack.remitterp[i] @r.xpa.xstack.rcollectorp[i] @r.xpa.xstack.remittern[i]
++ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.eup) v(xpa.xstack.eun) v(xpa.xstack.cup)
++ v(xpa.xstack.cun) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
++ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorn[i]
 .endc
 .end

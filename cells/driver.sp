@@ -1,18 +1,23 @@
 * CB driver pair
-.subckt driver inp inn outp outn vb gnd gplatep gplaten nx=4 cdec=1p rfeed=200 cwire=3f rdec=1.5
+.subckt driver inp inn outp outn vb gnd gplatep gplaten devices=2 nx=5 cdec=140f rdec=1.5 rfeed=200 cwire=3f
 
-* two devices a side, each of nx emitters
-xq1p outp basep inp gnd npn13G2 nx={nx}
-xq2p outp basep inp gnd npn13G2 nx={nx}
-xq1n outn basen inn gnd npn13G2 nx={nx}
-xq2n outn basen inn gnd npn13G2 nx={nx}
+* devices, devices x nx emitters a side
+* Copies made with m share one mismatch draw a side, which is the
+* pessimistic case for the gain spread.
+xqp cp basep ep gnd npn13G2 nx={nx} m={devices}
+xqn cn basen en gnd npn13G2 nx={nx} m={devices}
+
+* emitter and collector straps
+* About 20 um of wide top metal each. Benches read each side's terminal
+* currents through these (@r.xd.rcollectorp[i]).
+remitterp inp ep 10m
+remittern inn en 10m
+rcollectorp cp outp 10m
+rcollectorn cn outn 10m
 
 * base decaps
 * The ground plate of each decap is a port, so the level above can put the
 * lead and ground-return inductance in series with each base on its own.
-* An rsil of rdec in series with each decap damps the base network above its
-* series resonance with that inductance, where the emitter would otherwise
-* show a negative resistance.
 xcdp basep decp cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xcdn basen decn cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrdp decp gplatep gnd rsil w=10e-6 l={(rdec-0.9)/7*10e-6} b=0

@@ -17,10 +17,10 @@
 
 * lower pair, common base
 * 2 x nx=10 a side keeps the clamped peak at oP1dB near 2.25 mA per emitter
-xlow1p midp blp inp gnd npn13G2 nx=10
-xlow2p midp blp inp gnd npn13G2 nx=10
-xlow1n midn bln inn gnd npn13G2 nx=10
-xlow2n midn bln inn gnd npn13G2 nx=10
+xlow1p clp blp elp gnd npn13G2 nx=10
+xlow2p clp blp elp gnd npn13G2 nx=10
+xlow1n cln bln eln gnd npn13G2 nx=10
+xlow2n cln bln eln gnd npn13G2 nx=10
 
 * lower base decaps
 xclp blp lgplatep cap_cmim w={sqrt(clow/1.5e-3)} l={sqrt(clow/1.5e-3)}
@@ -32,10 +32,20 @@ xrln vb_low bln gnd rppd w={max(1, 200/rlow)*1e-6} l={(rlow*max(1, 200/rlow)-70)
 
 * upper pair
 * same size as the lower pair because both carry the same current
-xup1p outp bup midp gnd npn13G2 nx=10
-xup2p outp bup midp gnd npn13G2 nx=10
-xup1n outn bun midn gnd npn13G2 nx=10
-xup2n outn bun midn gnd npn13G2 nx=10
+xup1p cup bup eup gnd npn13G2 nx=10
+xup2p cup bup eup gnd npn13G2 nx=10
+xup1n cun bun eun gnd npn13G2 nx=10
+xup2n cun bun eun gnd npn13G2 nx=10
+
+* emitter and collector straps of both rows
+remitterp inp elp 10m
+remittern inn eln 10m
+rcollectorp clp midp 10m
+rcollectorn cln midn 10m
+rupperemitterp midp eup 10m
+rupperemittern midn eun 10m
+ruppercollectorp cup outp 10m
+ruppercollectorn cun outn 10m
 
 * upper base capacitors C_b
 xcbp bup cbplatep cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}

@@ -192,3 +192,161 @@ Second review
        still open.
      - psweep prints peak_vce_v through Psat; project row peak_vce at every
        corner.
+
+Review of the first cut
+-----------------------
+
+The first cut, working at tt on the schematic, was reviewed by simulation
+before the corners were closed: a small-signal and a large-signal ledger of
+every stage in place at tt and slow_hot, the output stack driven by an ideal
+current, and single-device figures of npn13G2 at 135 GHz. R23 to R27 come from
+a further reading of the revised plan by hand, R28 to R30 from simulations
+that checked it, and R31 from the budget recomputed with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The chain gave 13.3 dB at tt and 3.7 dB at slow_hot where its stages
+       allow about 30 and 20. The gain was lost between the stages: a bare DC
+       block before D3, a 40:1 step before D2, and D3 loaded far from its
+       optimum.
+     - serious
+     - Every interface is an L-match designed from a table of the impedances
+       it joins, at tt and slow_hot, at quiescent and at the oP1dB current
+       (doc/design_notes.rst, interface tables).
+     - psweep's stage ledger (each row's and network's gain at small signal,
+       oP1dB and Psat); rows gain and function at every corner.
+   * - R16
+     - A 2 pF base decap with its 10 pH lead is inductive at 135 GHz, so D2
+       had K of 0.01 in place, and an interstage retuned for gain made the
+       amplifier ring at 493 mV while the terminal K read 116.
+     - serious
+     - Each stage is made stable with its own networks and shown stable
+       inside the amplifier, not only at its terminals.
+     - Bench quiet_internal (kicks at every interstage node in both modes,
+       leads doubled), project row quiet_internal; rows
+       stability_k_leads_doubled and stability_delta_leads_doubled.
+   * - R17
+     - Driven by an ideal current, the first-cut stack still compressed
+       softly (2.7 dB gap at tt), because its input resistance rose with drive
+       and the interstage fed it from about 2.5 ohm.
+     - serious
+     - Thirty emitters at each stack position a side, an emitter DC return
+       under 0.2 ohm, a stiff lower base, a source impedance at the stack
+       emitters of three or more times their input resistance, R_L^II about
+       115 ohm.
+     - psweep's ledger row stack at oP1dB; rows op1db and compression_gap.
+   * - R18
+     - The driver chain compressed first (D1 at -1 dB at level 11 of 20 at
+       tt), and D1 peaked at 2.75 mA per emitter.
+     - serious
+     - The chain is sized backwards from the stack's drive at slow_hot, each
+       stage's own 1 dB point above what it must deliver.
+     - psweep names the row that compresses first in every run; rows op1db,
+       compression_gap, pae_op1db and peak_current_per_emitter.
+   * - R19
+     - The psweep post typed the emitter counts again and had D2 wrong, so the
+       peak-current row read D2's peak doubled and hid D1's; its collector
+       power used @q[ic], which leaves out the charge currents.
+     - serious
+     - The post reads every row's emitters from the netlist that was
+       simulated, and reads power and peaks from 10 mohm emitter and
+       collector straps in the cells.
+     - tests/test_psweep.py (a netlist with another nx, a reversed strap, a
+       missing strap, a doubled current in the ledger).
+   * - R20
+     - Psat was taken 6 dB past the input 1 dB point while the output still
+       rose, so the gap was understated by up to 4 dB.
+     - serious
+     - The sweep must end on a level that rises less than 0.1 dB per dB, and
+       Psat is its highest output.
+     - tests/test_psweep.py (a sweep that still rises must fail; Psat at the
+       peak of a drooping sweep).
+   * - R21
+     - A vb_high divider with a supply share of 0.41 tracks the supply less
+       than the stack does: 48 mV of Vce imbalance at fast_hot.
+     - minor
+     - Supply share 0.5, with the offset set by the diodes' density.
+     - Project row vce_imbalance at every corner; ``make crossed``.
+   * - R22
+     - The inductor model used its 135 GHz loss resistance at DC too, which
+       put 3 to 9 ohm into the emitter returns and gave a Q of 1.5 at
+       13.5 GHz.
+     - serious
+     - A skin-effect ladder with Q of 15 at 135 GHz and 8 mohm per pH at DC.
+     - Bench inductor, project rows inductor_q and inductor_rdc.
+   * - R23
+     - At its knee the clamped stack swings to about twice its DC Vce less
+       0.35 V, 2.0 to 2.2 V, above the project's 2.0 V row whatever the load
+       line.
+     - serious
+     - No regulator is added. The row stays, and the drivers meet it by low
+       load lines; where the stack cannot, it stands in pending with this
+       analysis after three recorded attempts.
+     - Project row peak_vce at every corner.
+   * - R24
+     - D3 at 25 to 30 mA of fundamental on 20 emitters peaks at 2.35 to
+       3.2 mA per emitter.
+     - serious
+     - D3 on 40 emitters a side.
+     - Project row peak_current_per_emitter.
+   * - R25
+     - D2 and D1 were sized for gain only and reached 3.4 and 3.1 mA per
+       emitter at their own 1 dB points.
+     - serious
+     - D2 and D1 sized backwards like D3, each on a load line set by its
+       swing.
+     - Rows peak_current_per_emitter and peak_vce; psweep's ledger.
+   * - R26
+     - With the emitter current-driven the DC current rises as
+       I_q + I_1^2 / (4 I_q), so a stack at 13.5 mA a side gives a back-off
+       ratio of 0.83 to 0.88.
+     - serious
+     - Stack quiescent at 0.3 mA per emitter (9 mA a side).
+     - Row backoff_current at every corner.
+   * - R27
+     - A per-side base decap stable with 20 pH at 300 GHz needs 25 to 30 ohm
+       of damping, which costs 3.6 dB in the stack at slow_hot.
+     - serious
+     - A base network whose measured tolerance covers twice its lead, tied
+       or per side, and a fourth driver stage.
+     - Project row quiet_internal; rows stability_k_leads_doubled and gain.
+   * - R28
+     - One stage of 30 emitters a side: with an ideal base K is 0.24 to 0.36
+       below 80 GHz; a per-side decap with 10 pH is unstable near 170 GHz;
+       tied bases hold the differential mode only under 0.5 pH a side, and
+       the common mode stays at K 0.6 to 0.8.
+     - serious
+     - No stage is asked to be stable alone; each is stable with its
+       networks, shown by kicks at every interstage node.
+     - Project row quiet_internal at every corner, leads doubled.
+   * - R29
+     - The resized stack alone: 12.1 dBm oP1dB and a 0.70 dB gap at
+       slow_hot at 0.3 mA per emitter, but a 2.3 dB gap at 0.45 mA, 2.2 dB of
+       gain and 11 dBm of drive needed.
+     - serious
+     - The bias holds the stack at 0.3 mA per emitter at every corner, four
+       driver stages, PAE named the critical row.
+     - Rows gain, op1db, compression_gap, pae_op1db and backoff_current.
+   * - R30
+     - D3 on 40 emitters at a 15 to 20 ohm load line gives 1.4 to 2 dB into
+       the stack at slow_hot from 77 to 85 mW, and passes 2.25 mA per emitter
+       from about 12.5 dBm of drive.
+     - minor
+     - D3 sized for the stack's drive at oP1dB; D2 limits the drive past it.
+     - Rows pae_op1db and peak_current_per_emitter; psweep's ledger.
+   * - R31
+     - With the drivers fed straight from vdrv the 2.0 V peak-Vce row holds
+       each to a 15 to 20 ohm load line, and the DC at oP1dB gives a PAE of
+       about 4.9%.
+     - serious
+     - Each driver's choke is fed through a kit resistor that drops about
+       0.3 V at its oP1dB current, so a 30 ohm load line stays within 2.0 V.
+     - Rows pae_op1db and peak_vce; psweep's ledger.

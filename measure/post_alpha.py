@@ -89,7 +89,7 @@ def main(argv=None):
         alphas.append(np.mean([value[0] for value in per_side]))
         loads.append(np.mean([value[1] for value in per_side]))
 
-    found = compression(dbm(pin), dbm(pout), require_reach=False)
+    found = compression(dbm(pin), dbm(pout), require_reach=False, require_saturation=False)
     index, fraction = found["index"], found["fraction"]
     at_op1db = at_point(alphas, index, fraction)
 

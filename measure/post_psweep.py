@@ -1,4 +1,4 @@
-"""Post of the psweep bench: compression, efficiency and device stress."""
+"""Post of the psweep bench: compression, efficiency, device stress and the stage ledger."""
 
 import os
 import sys
@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError
+from measure.netlist import read_run_netlist, stages
 from measure.records import print_figure, read_table, run_folder, run_post
 from measure.tones import (at_point, compression, dbm, farther_from_one, halves, level_at_power,
                            level_windows, mean_value, phasor, settle_check, worst)
@@ -16,54 +17,28 @@ HOLD = 0.5e-9
 START = 0.1e-9
 SOURCE_OHM = 50.0
 LOAD_OHM = 100.0
-
-# Devices of cells/pa.sp: name, emitter count, collector and emitter nets
-STAGES = {
-    "d1": (1, "c1", "e1"),
-    "d2": (2, "c2", "e2"),
-    "d3": (8, "c3", "e3"),
-    "lower": (10, "mid", "e4"),
-    "upper": (10, "col", "mid"),
-}
-DEVICES = {
-    "d1": ["xd1.xq1p", "xd1.xq2p", "xd1.xq1n", "xd1.xq2n"],
-    "d2": ["xd2.xq1p", "xd2.xq2p", "xd2.xq1n", "xd2.xq2n"],
-    "d3": ["xd3.xq1p", "xd3.xq2p", "xd3.xq1n", "xd3.xq2n"],
-    "lower": ["xstack.xlow1p", "xstack.xlow2p", "xstack.xlow1n", "xstack.xlow2n"],
-    "upper": ["xstack.xup1p", "xstack.xup2p", "xstack.xup1n", "xstack.xup2n"],
-}
-CHOKES = {"d1": "xmid1", "d2": "xmid2", "d3": "xmid3", "output": "xmout"}
 SUPPLIES = {"output": "i(vout)", "driver": "i(vdrive)", "bias": "i(vbias)"}
 
 
-def device_current(name):
-    return f"@q.xpa.{name}.qnpn13g2[ic]"
-
-
-def choke_current(cell, side):
-    return f"l.xpa.{cell}.xlc{side}.l1#branch"
-
-
-def node(name):
-    return f"v(xpa.{name})"
-
-
-def column_names():
+def column_names(rows):
+    """Vectors that the deck must write for these device rows."""
     names = ["v(sourcep)", "v(sourcen)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(iref)", "i(viref)"]
     names += list(SUPPLIES.values())
-    for _, collector, emitter in STAGES.values():
+    for row in rows:
         for side in "pn":
-            for net in (collector, emitter):
-                if node(net + side) not in names:
-                    names.append(node(net + side))
-    for devices in DEVICES.values():
-        names += [device_current(device) for device in devices]
-    for cell in CHOKES.values():
-        names += [choke_current(cell, side) for side in "pn"]
+            names += [row.emitter_node[side], row.collector_node[side],
+                      row.emitter_strap[side], row.collector_strap[side]]
     return names
 
 
-def analyse(time, columns, supply_volts):
+def terminal(columns, row, side):
+    """Return a row's current into its emitter and out of its collector on one side."""
+    emitter = row.emitter_sign[side] * columns[row.emitter_strap[side]]
+    collector = row.collector_sign[side] * columns[row.collector_strap[side]]
+    return emitter, collector
+
+
+def analyse(time, columns, rows, supply_volts):
     """Turn a staircase record into a table of per-level figures, settled or failed."""
     if time[-1] < START + LEVELS * HOLD - 1e-12:
         raise MeasureError(f"the record ends at {time[-1]:.3e} s, before the last level")
@@ -75,42 +50,45 @@ def analyse(time, columns, supply_volts):
     def average(vector, window):
         return mean_value(time, vector, window[0], window[1], FREQUENCY)
 
+    def power(voltage, current, window):
+        return 0.5 * np.real(tone(voltage, window) * np.conj(tone(current, window)))
+
     output = columns["v(outp)"] - columns["v(outn)"]
     source_current = {side: (columns[f"v(source{side})"] - columns[f"v(in{side})"]) / SOURCE_OHM for side in "pn"}
-    choke_dc = {name: -(columns[choke_current(cell, "p")] + columns[choke_current(cell, "n")])
-                for name, cell in CHOKES.items()}
+    # DC into the collectors: the terminal current out of an npn collector is
+    # negative on average
+    collector_dc = {}
+    for row in rows:
+        collector_dc[row.name] = -sum(terminal(columns, row, side)[1] for side in "pn")
 
     table = []
     power_halves = []
-    current_halves = {name: [] for name in list(CHOKES) + ["bias supply"]}
+    current_halves = {name: [] for name in list(collector_dc) + ["bias supply"]}
     for window in windows:
-        row = {}
-        row["pin_w"] = sum(0.5 * np.real(tone(columns[f"v(in{side})"], window)
-                                         * np.conj(tone(source_current[side], window))) for side in "pn")
-        row["pout_w"] = abs(tone(output, window)) ** 2 / (2 * LOAD_OHM)
-        row["pdc_w"] = sum(-supply_volts[name] * average(columns[vector], window)
-                           for name, vector in SUPPLIES.items())
-        row["pdc_w"] += average(columns["v(iref)"] * columns["i(viref)"], window)
-        for name in CHOKES:
-            row[f"i_{name}_a"] = average(choke_dc[name], window)
-        row["i_bias_a"] = -average(columns[SUPPLIES["bias"]], window)
-        for stage, (_, collector, emitter) in STAGES.items():
+        level = {"pin_w": sum(power(columns[f"v(in{side})"], source_current[side], window) for side in "pn"),
+                 "pout_w": abs(tone(output, window)) ** 2 / (2 * LOAD_OHM)}
+        level["pdc_w"] = sum(-supply_volts[name] * average(columns[vector], window)
+                             for name, vector in SUPPLIES.items())
+        level["pdc_w"] += average(columns["v(iref)"] * columns["i(viref)"], window)
+        level["i_bias_a"] = -average(columns[SUPPLIES["bias"]], window)
+        for row in rows:
+            level[f"i_{row.name}_a"] = average(collector_dc[row.name], window)
+            level[f"p_in_{row.name}_w"] = 0.0
+            level[f"p_out_{row.name}_w"] = 0.0
             for side in "pn":
-                vce = columns[node(collector + side)] - columns[node(emitter + side)]
-                row[f"vce_{stage}_{side}_dc"] = average(vce, window)
+                emitter, collector = terminal(columns, row, side)
+                level[f"p_in_{row.name}_w"] += power(columns[row.emitter_node[side]], emitter, window)
+                level[f"p_out_{row.name}_w"] += power(columns[row.collector_node[side]], collector, window)
+                vce = columns[row.collector_node[side]] - columns[row.emitter_node[side]]
+                level[f"vce_{row.name}_{side}_dc"] = average(vce, window)
                 mask = (time >= window[0]) & (time <= window[1])
-                row[f"vce_{stage}_{side}_swing"] = 0.5 * (vce[mask].max() - vce[mask].min())
-        collector_power = 0.0
-        for side in "pn":
-            current = sum(columns[device_current(device)] for device in DEVICES["upper"] if device.endswith(side))
-            collector_power += -0.5 * np.real(tone(columns[node("col" + side)], window) * np.conj(tone(current, window)))
-        row["pcollector_w"] = collector_power
-        table.append(row)
+                level[f"vce_{row.name}_{side}_swing"] = 0.5 * (vce[mask].max() - vce[mask].min())
+        table.append(level)
 
         first, second = halves(window)
         power_halves.append((abs(tone(output, first)) ** 2, abs(tone(output, second)) ** 2))
-        for name in CHOKES:
-            current_halves[name].append((average(choke_dc[name], first), average(choke_dc[name], second)))
+        for name, current in collector_dc.items():
+            current_halves[name].append((average(current, first), average(current, second)))
         bias = -columns[SUPPLIES["bias"]]
         current_halves["bias supply"].append((average(bias, first), average(bias, second)))
 
@@ -118,15 +96,43 @@ def analyse(time, columns, supply_volts):
     return table
 
 
-def sweep_figures(time, columns, table):
+def ledger(table, rows, level):
+    """Return the gain in dB of every device row and every network between them at one level.
+
+    level may be fractional (index, fraction) to interpolate at the 1 dB point.
+    """
+    def value(key):
+        if isinstance(level, tuple):
+            return at_point([entry[key] for entry in table], *level)
+        return table[level][key]
+
+    def ratio_db(numerator, denominator, what):
+        if numerator <= 0 or denominator <= 0:
+            raise MeasureError(f"{what}: a power is not positive ({numerator:.3g} W over {denominator:.3g} W)")
+        return 10 * np.log10(numerator / denominator)
+
+    gains = {}
+    previous_name, previous_power = "input", value("pin_w")
+    for row in rows:
+        into = value(f"p_in_{row.name}_w")
+        out_of = value(f"p_out_{row.name}_w")
+        gains[f"{previous_name}_to_{row.name}"] = ratio_db(into, previous_power, f"network before {row.name}")
+        gains[row.name] = ratio_db(out_of, into, f"row {row.name}")
+        previous_name, previous_power = row.name, out_of
+    gains[f"{previous_name}_to_output"] = ratio_db(value("pout_w"), previous_power, "output network")
+    return gains
+
+
+def sweep_figures(time, columns, rows, table):
     """Figures of the whole sweep from its level table."""
-    pin = dbm([row["pin_w"] for row in table])
-    pout = dbm([row["pout_w"] for row in table])
+    pin = dbm([level["pin_w"] for level in table])
+    pout = dbm([level["pout_w"] for level in table])
     found = compression(pin, pout)
     index, fraction = found["index"], found["fraction"]
+    saturation_level = found["last_level"]
 
     def at_op1db(key):
-        return at_point([row[key] for row in table], index, fraction)
+        return at_point([level[key] for level in table], index, fraction)
 
     figures = {
         "gain_db": found["gain_db"],
@@ -134,61 +140,76 @@ def sweep_figures(time, columns, table):
         "op1db_dbm": found["op1db_dbm"],
         "psat_dbm": found["psat_dbm"],
         "gap_db": found["gap_db"],
+        "final_slope_db_per_db": found["final_slope"],
     }
-    pae = [100 * (row["pout_w"] - row["pin_w"]) / row["pdc_w"] for row in table]
+    pae = [100 * (level["pout_w"] - level["pin_w"]) / level["pdc_w"] for level in table]
     figures["pae_op1db_pct"] = at_point(pae, index, fraction)
-    figures["pout_collector_op1db_dbm"] = float(dbm(at_op1db("pcollector_w")))
+    figures["pdc_op1db_mw"] = 1e3 * at_op1db("pdc_w")
+
+    # Output stage: the rows of the last cell with device rows, lower row first
+    output_rows = [row for row in rows if row.name.split("_")[0] == rows[-1].name.split("_")[0]]
+    if len(output_rows) != 2:
+        raise MeasureError(f"the output stage has {len(output_rows)} device rows, not a stack of two")
+    lower, upper = output_rows
+    figures["pout_collector_op1db_dbm"] = float(dbm(at_op1db(f"p_out_{upper.name}_w")))
     figures["pout_pad_op1db_dbm"] = found["op1db_dbm"]
 
     # Back-off current: the output stage at 6 dB below Psat over its value at Psat
-    inside = pout[: found["last_level"] + 1]
-    saturation_level = int(np.argmax(inside))
-    currents = [row["i_output_a"] for row in table]
+    currents = [level[f"i_{upper.name}_a"] for level in table]
     back_index, back_fraction = level_at_power(pout, found["psat_dbm"] - 6.0, saturation_level)
-    back_current = at_point(currents, back_index, back_fraction)
-    figures["backoff_current_ratio"] = back_current / currents[saturation_level]
+    figures["backoff_current_ratio"] = at_point(currents, back_index, back_fraction) / currents[saturation_level]
 
     # Stack swing and DC balance at oP1dB
     ratios = []
     imbalances = []
     for side in "pn":
-        ratios.append(at_op1db(f"vce_upper_{side}_swing") / at_op1db(f"vce_lower_{side}_swing"))
-        imbalances.append(abs(at_op1db(f"vce_upper_{side}_dc") - at_op1db(f"vce_lower_{side}_dc")))
+        ratios.append(at_op1db(f"vce_{upper.name}_{side}_swing") / at_op1db(f"vce_{lower.name}_{side}_swing"))
+        imbalances.append(abs(at_op1db(f"vce_{upper.name}_{side}_dc") - at_op1db(f"vce_{lower.name}_{side}_dc")))
     figures["swing_ratio"] = farther_from_one(ratios)
     figures["vce_imbalance_v"] = worst(imbalances, "high")
-    for stage in STAGES:
-        figures[f"vce_dc_{stage}_v"] = 0.5 * (at_op1db(f"vce_{stage}_p_dc") + at_op1db(f"vce_{stage}_n_dc"))
 
     # Device stress up to the end of the Psat level
-    stop = windows_end(saturation_level)
-    mask = time <= stop
+    mask = time <= START + (saturation_level + 1) * HOLD
     peaks = []
     vce_peaks = []
-    for stage, (emitters, collector, emitter) in STAGES.items():
-        for device in DEVICES[stage]:
-            peaks.append(columns[device_current(device)][mask].max() / emitters * 1e3)
+    for row in rows:
         for side in "pn":
-            vce = columns[node(collector + side)] - columns[node(emitter + side)]
-            vce_peaks.append(vce[mask].max())
-            figures[f"peak_vce_{stage}_{side}_v"] = float(vce[mask].max())
+            into_collector = -terminal(columns, row, side)[1]
+            peak = 1e3 * into_collector[mask].max() / row.emitters
+            vce = (columns[row.collector_node[side]] - columns[row.emitter_node[side]])[mask].max()
+            figures[f"peak_ma_per_emitter_{row.name}_{side}"] = peak
+            figures[f"peak_vce_{row.name}_{side}_v"] = float(vce)
+            peaks.append(peak)
+            vce_peaks.append(vce)
     figures["peak_current_per_emitter_ma"] = worst(peaks, "high")
     figures["peak_vce_v"] = worst(vce_peaks, "high")
+
+    # Stage ledger at small signal, oP1dB and Psat
+    points = {"ss": 0, "op1db": (index, fraction), "psat": saturation_level}
+    ledgers = {name: ledger(table, rows, point) for name, point in points.items()}
+    for name, gains in ledgers.items():
+        for element, gain in gains.items():
+            figures[f"ledger_{element}_{name}_db"] = gain
+    drops = {row.name: ledgers["op1db"][row.name] - ledgers["ss"][row.name] for row in rows}
+    first = min(drops, key=drops.get)
+    print(f"first to compress: {first} ({drops[first]:+.2f} dB at oP1dB against small signal)", file=sys.stderr)
     return figures, pin, pout, pae
 
 
-def windows_end(level):
-    return START + (level + 1) * HOLD
-
-
-def write_table(path, table, pin, pout, pae):
+def write_table(path, table, rows, pin, pout, pae):
     """Write the level table that the sweep target prints."""
+    currents = [f"i_{row.name}_a" for row in rows if row.name.split("_")[0] != rows[-1].name.split("_")[0]]
+    currents = [f"i_{rows[-1].name}_a"] + currents[::-1]
     with open(path, "w") as handle:
-        handle.write("level,pin_dbm,pout_dbm,gain_db,pae_pct,i_output_ma,i_d3_ma,i_d2_ma,i_d1_ma,i_bias_ma,pdc_mw\n")
-        for level, row in enumerate(table):
-            handle.write(
-                f"{level + 1},{pin[level]:.2f},{pout[level]:.2f},{pout[level] - pin[level]:.2f},{pae[level]:.2f},"
-                f"{1e3 * row['i_output_a']:.2f},{1e3 * row['i_d3_a']:.2f},{1e3 * row['i_d2_a']:.2f},"
-                f"{1e3 * row['i_d1_a']:.2f},{1e3 * row['i_bias_a']:.3f},{1e3 * row['pdc_w']:.1f}\n")
+        names = ["level", "pin_dbm", "pout_dbm", "gain_db", "pae_pct"]
+        names += [name[:-2] + "_ma" for name in currents] + ["i_bias_ma", "pdc_mw"]
+        handle.write(",".join(names) + "\n")
+        for index, level in enumerate(table):
+            values = [f"{index + 1}", f"{pin[index]:.2f}", f"{pout[index]:.2f}", f"{pout[index] - pin[index]:.2f}",
+                      f"{pae[index]:.2f}"]
+            values += [f"{1e3 * level[name]:.2f}" for name in currents]
+            values += [f"{1e3 * level['i_bias_a']:.3f}", f"{1e3 * level['pdc_w']:.1f}"]
+            handle.write(",".join(values) + "\n")
 
 
 def supply_volts_from_environment():
@@ -203,12 +224,14 @@ def supply_volts_from_environment():
 
 def main(argv=None):
     folder = run_folder(argv or sys.argv)
+    rows = stages(read_run_netlist(folder))
+    print("device rows: " + ", ".join(f"{row.name} ({row.emitters} emitters a side)" for row in rows), file=sys.stderr)
     path = os.path.join(folder, "psweep.txt")
     print(f"reading {path}", file=sys.stderr)
-    time, columns = read_table(path, column_names())
-    table = analyse(time, columns, supply_volts_from_environment())
-    figures, pin, pout, pae = sweep_figures(time, columns, table)
-    write_table(os.path.join(folder, "levels.csv"), table, pin, pout, pae)
+    time, columns = read_table(path, column_names(rows))
+    table = analyse(time, columns, rows, supply_volts_from_environment())
+    figures, pin, pout, pae = sweep_figures(time, columns, rows, table)
+    write_table(os.path.join(folder, "levels.csv"), table, rows, pin, pout, pae)
     for name, value in figures.items():
         print_figure(name, value)
 

@@ -18,6 +18,17 @@ def run_folder(argv=None):
     return folder
 
 
+def read_header(path):
+    """Return the vector names of a wrdata record, scale first."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"record {path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if not header:
+        raise MeasureError(f"record {path} is empty")
+    return header
+
+
 def read_table(path, names, complex_values=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 

@@ -5,18 +5,7 @@ import sys
 
 from measure import MeasureError
 
-COLUMNS = [
-    ("level", "level", "{}"),
-    ("pin_dbm", "Pin dBm", "{}"),
-    ("pout_dbm", "Pout dBm", "{}"),
-    ("gain_db", "gain dB", "{}"),
-    ("pae_pct", "PAE %", "{}"),
-    ("i_output_ma", "I out mA", "{}"),
-    ("i_d3_ma", "I D3 mA", "{}"),
-    ("i_d2_ma", "I D2 mA", "{}"),
-    ("i_d1_ma", "I D1 mA", "{}"),
-    ("i_bias_ma", "I bias mA", "{}"),
-]
+UNITS = {"_dbm": " dBm", "_db": " dB", "_pct": " %", "_ma": " mA", "_mw": " mW"}
 
 
 def read_levels(path):
@@ -28,15 +17,27 @@ def read_levels(path):
         raise MeasureError(f"{path}: {error}") from error
     if not rows:
         raise MeasureError(f"{path} holds no levels")
+    for number, row in enumerate(rows, start=2):
+        if None in row or any(value is None or value == "" for value in row.values()):
+            raise MeasureError(f"{path}:{number}: the row does not match the header")
     return rows
+
+
+def title(column):
+    """Turn a column name such as i_stack_upper_ma into a heading."""
+    for ending, unit in UNITS.items():
+        if column.endswith(ending):
+            return column[: -len(ending)].replace("_", " ") + unit
+    return column.replace("_", " ")
 
 
 def main(path):
     rows = read_levels(path)
-    widths = [max(len(title), 9) for _, title, _ in COLUMNS]
-    print("  ".join(title.rjust(width) for (_, title, _), width in zip(COLUMNS, widths)))
+    columns = list(rows[0])
+    widths = [max(len(title(column)), 7) for column in columns]
+    print("  ".join(title(column).rjust(width) for column, width in zip(columns, widths)))
     for row in rows:
-        print("  ".join(row[key].rjust(width) for (key, _, _), width in zip(COLUMNS, widths)))
+        print("  ".join(row[column].rjust(width) for column, width in zip(columns, widths)))
 
 
 if __name__ == "__main__":

@@ -76,11 +76,15 @@ def settle_check(power_halves, current_halves, power_db=0.05, current_fraction=0
         raise MeasureError("unsettled: " + "; ".join(problems))
 
 
-def compression(pin_dbm, pout_dbm, require_reach=True):
+def compression(pin_dbm, pout_dbm, require_reach=True, require_saturation=True, flat_slope=0.1):
     """Find the 1 dB point and saturation of a rising power sweep.
 
     Return a dict with the small-signal gain, the input and output 1 dB points,
-    Psat up to 6 dB past the input 1 dB point, and the index of that last level.
+    Psat (the highest output power of the sweep), the index of the Psat level
+    and the index of the first level past the 1 dB point. With
+    require_saturation the sweep must end on a level whose output rises less
+    than flat_slope dB per dB of drive, and with require_reach it must run at
+    least 6 dB past the input 1 dB point.
     """
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
@@ -105,17 +109,21 @@ def compression(pin_dbm, pout_dbm, require_reach=True):
     if require_reach and pin[-1] < reach - 1e-9:
         raise MeasureError(
             f"the sweep ends at {pin[-1]:.2f} dBm, short of 6 dB past the input 1 dB point ({reach:.2f} dBm)")
-    inside = np.nonzero(pin <= reach + 1e-9)[0]
-    saturation = float(np.max(pout[inside]))
+    slope = (pout[-1] - pout[-2]) / (pin[-1] - pin[-2])
+    if require_saturation and slope >= flat_slope:
+        raise MeasureError(
+            f"the output still rises {slope:.3f} dB per dB at the last level, so the sweep has not saturated")
+    saturation_level = int(np.argmax(pout))
     # Include the interpolated point in case the sweep tops out at the 1 dB point
-    saturation = max(saturation, output_point)
+    saturation = max(float(pout[saturation_level]), output_point)
     return {
         "gain_db": float(small_signal),
         "ip1db_dbm": float(input_point),
         "op1db_dbm": float(output_point),
         "psat_dbm": saturation,
         "gap_db": saturation - output_point,
-        "last_level": int(inside[-1]),
+        "last_level": saturation_level,
+        "final_slope": float(slope),
         "fraction": float(fraction),
         "index": int(last),
     }
