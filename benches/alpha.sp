@@ -20,14 +20,14 @@ viref iref_source iref 0
 rref iref 0 1meg
 
 * 2 x 50 ohm antiphase source
-* Available power from -22 to +8 dBm in 10 levels of 3.33 dB, each held
-* 0.3 ns after a 0.1 ns start, with 10 ps edges (open-circuit amplitude a side).
+* Available power from -40 to +6 dBm: two small-signal levels at -40 and
+* -36 dBm, then 8 levels of 5.14 dB from -30 dBm, each held 0.3 ns after a
+* 0.1 ns start, with 10 ps edges (open-circuit amplitude a side).
 venvelope envelope 0 pwl(
-+ 0 0 100p 0.0355234 400p 0.0355234 410p 0.0521413
-+ 700p 0.0521413 710p 0.0765329 1000p 0.0765329 1010p 0.112335
-+ 1300p 0.112335 1310p 0.164885 1600p 0.164885 1610p 0.242018
-+ 1900p 0.242018 1910p 0.355234 2200p 0.355234 2210p 0.521413
-+ 2500p 0.521413 2510p 0.765329 2800p 0.765329 2810p 1.12335
++ 0 0 100p 0.00447214 400p 0.00447214 410p 0.00708786 700p 0.00708786 710p 0.0141421
++ 1000p 0.0141421 1010p 0.0255657 1300p 0.0255657 1310p 0.0462169
++ 1600p 0.0462169 1610p 0.0835494 1900p 0.0835494 1910p 0.151038 2200p 0.151038 2210p 0.273042
++ 2500p 0.273042 2510p 0.493597 2800p 0.493597 2810p 0.892308
 + )
 bsourcep sourcep 0 v = v(envelope)*sin(2*pi*fc*time)
 bsourcen sourcen 0 v = -v(sourcep)
@@ -43,11 +43,11 @@ xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 .option method=gear maxord=2
 .control
 
-* small-signal device values of the upper p devices
+* small-signal device values of the upper p row (m copies together)
 op
-let cpi = @q.xpa.xstack.xup1p.qnpn13g2[cbe] + @q.xpa.xstack.xup2p.qnpn13g2[cbe]
-let cmu = @q.xpa.xstack.xup1p.qnpn13g2[cbc] + @q.xpa.xstack.xup2p.qnpn13g2[cbc]
-let gx = @q.xpa.xstack.xup1p.qnpn13g2[gx] + @q.xpa.xstack.xup2p.qnpn13g2[gx]
+let cpi = @q.xpa.xstack.xupp.qnpn13g2[cbe]
+let cmu = @q.xpa.xstack.xupp.qnpn13g2[cbc]
+let gx = @q.xpa.xstack.xupp.qnpn13g2[gx]
 let rb = 1/gx
 let cb_ff = @c.xpa.xstack.xcbp.c1[capacitance]*1e15
 let cpi_ff = cpi*1e15
@@ -57,16 +57,17 @@ echo "upper_cmu_ff = $&cmu_ff"
 echo "upper_rb_ohm = $&rb"
 echo "upper_cb_ff = $&cb_ff"
 
-save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.midp) v(xpa.midn) v(xpa.colp) 
-+ v(xpa.coln) @q.xpa.xstack.xup1p.qnpn13g2[ic] @q.xpa.xstack.xup1p.qnpn13g2[ie] 
-+ @q.xpa.xstack.xup2p.qnpn13g2[ic] @q.xpa.xstack.xup2p.qnpn13g2[ie] @q.xpa.xstack.xup1n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xup1n.qnpn13g2[ie] @q.xpa.xstack.xup2n.qnpn13g2[ic] @q.xpa.xstack.xup2n.qnpn13g2[ie] 
+* upper row nodes and terminal straps
+save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.xstack.ump) v(xpa.xstack.umn)
++ v(xpa.xstack.ucp) v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i]
++ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorp[i]
++ @r.xpa.xstack.ruppercollectorn[i]
 tran 0.1p 3.1n 0 0.2p
 set wr_singlescale
 set wr_vecnames
-wrdata alpha.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.midp) v(xpa.midn) 
-+ v(xpa.colp) v(xpa.coln) @q.xpa.xstack.xup1p.qnpn13g2[ic] @q.xpa.xstack.xup1p.qnpn13g2[ie] 
-+ @q.xpa.xstack.xup2p.qnpn13g2[ic] @q.xpa.xstack.xup2p.qnpn13g2[ie] @q.xpa.xstack.xup1n.qnpn13g2[ic] 
-+ @q.xpa.xstack.xup1n.qnpn13g2[ie] @q.xpa.xstack.xup2n.qnpn13g2[ic] @q.xpa.xstack.xup2n.qnpn13g2[ie] 
+wrdata alpha.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.xstack.ump)
++ v(xpa.xstack.umn) v(xpa.xstack.ucp) v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i]
++ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorp[i]
++ @r.xpa.xstack.ruppercollectorn[i]
 .endc
 .end

@@ -20,10 +20,10 @@ viref iref_source iref 0
 rref iref 0 1meg
 
 * 2 x 50 ohm antiphase source
-* +8 dBm available, the top level of the power sweep, which lies 6 dB or more
+* +10 dBm available, the top level of the power sweep, which lies 6 dB or more
 * past the input 1 dB point at every corner. The drive starts at 1 ns with a
 * 100 ps ramp and is held for 30 ns.
-.param amplitude=1.12335
+.param amplitude=1.41421
 bsourcep sourcep 0 v = {amplitude}*min(max(time-1n, 0)/100p, 1)*sin(2*pi*fc*time)
 bsourcen sourcen 0 v = -v(sourcep)
 rsourcep sourcep inp 50
@@ -37,10 +37,10 @@ xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 
 .option method=gear maxord=2
 .control
-save v(xpa.vb1) v(xpa.vb2) v(xpa.vb3) v(xpa.vblow) v(xpa.vbhigh) 
+save v(xpa.vb0) v(xpa.vb1) v(xpa.vb2) v(xpa.vb3) v(xpa.vblow) v(xpa.vbhigh) 
 tran 0.1p 31.1n 0 0.3p
 set wr_singlescale
 set wr_vecnames
-wrdata overdrive.txt v(xpa.vb1) v(xpa.vb2) v(xpa.vb3) v(xpa.vblow) v(xpa.vbhigh) 
+wrdata overdrive.txt v(xpa.vb0) v(xpa.vb1) v(xpa.vb2) v(xpa.vb3) v(xpa.vblow) v(xpa.vbhigh) 
 .endc
 .end

@@ -59,10 +59,10 @@ save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdriv
 + v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
 + @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
 + @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
-+ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.elp) v(xpa.xstack.eln) v(xpa.xstack.clp) v(xpa.xstack.cln)
++ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.ep) v(xpa.xstack.en) v(xpa.xstack.cp) v(xpa.xstack.cn)
 + @r.xpa.xstack.remitterp[i] @r.xpa.xstack.rcollectorp[i] @r.xpa.xstack.remittern[i]
-+ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.eup) v(xpa.xstack.eun) v(xpa.xstack.cup)
-+ v(xpa.xstack.cun) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
++ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.ump) v(xpa.xstack.umn) v(xpa.xstack.ucp)
++ v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
 + @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorn[i]
 tran 0.1p 10.1n 0 0.2p
 set wr_singlescale
@@ -75,10 +75,10 @@ wrdata psweep.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(
 + v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
 + @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
 + @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
-+ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.elp) v(xpa.xstack.eln) v(xpa.xstack.clp) v(xpa.xstack.cln)
++ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.ep) v(xpa.xstack.en) v(xpa.xstack.cp) v(xpa.xstack.cn)
 + @r.xpa.xstack.remitterp[i] @r.xpa.xstack.rcollectorp[i] @r.xpa.xstack.remittern[i]
-+ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.eup) v(xpa.xstack.eun) v(xpa.xstack.cup)
-+ v(xpa.xstack.cun) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
++ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.ump) v(xpa.xstack.umn) v(xpa.xstack.ucp)
++ v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
 + @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorn[i]
 .endc
 .end

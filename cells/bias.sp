@@ -1,108 +1,161 @@
 * Bias cell
-.subckt bias iref vcc gnd vb_drv1 vb_drv2 vb_drv3 vb_low vb_high
-+ rsil1=544 rppd1=259 rsil2=555 rppd2=277 rsil3=245 rppd3=127 rsil4=258 rppd4=152
-+ rtop=250 rbottom=250 rfeed_high=1k rmimic={20*rfeed_high+2k}
-+ ccomp=2p cdec=2p cdec_high=10p rdamp_high=10 cwire=2f
+.subckt bias iref vcc gnd vb_drv0 vb_drv1 vb_drv2 vb_drv3 vb_low vb_high
++ rwidlar=540 r_drv0=288 r_drv1=422 r_drv2=470 r_drv3=531 r_low=249 units_flat=2
++ rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=15.1k rb_low=10.2k
++ rdiv=4.4k rsense=40 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=6 rzero=1k cmiller=1p cstart=0.5p
++ ccomp=0.3p cdec=10p rdamp=40 cdec_high=10p rdamp_high=40 cwire=2f
 
-* mirror iref
-xq0 iref vbm e0 gnd npn13G2 nx=1       ; one emitter, 0.1 mA like every copy, so the copies need no area ratio
-xr0 e0 gnd gnd rppd w=1e-6 l=3.58e-6   ; 1 kohm, 0.1 V of degeneration for copy matching
-xqf0 vcc iref vbm gnd npn13G2 nx=1     ; beta helper, carries only the pulldown and six bases
-xrf0 vbm gnd gnd rppd w=0.5e-6 l=76e-6 ; 40 kohm, about 20 uA keeps the helper awake
+* Each output sits at the Vbe of its reference HBT plus the drop of the
+* reference resistor, and that drop is a PMOS copy of the Widlar current. With
+* the resistor at rwidlar x 6 / units it equals Vbe(master) - Vbe(Widlar copy),
+* so Is and the sheet resistance cancel and the stage runs at
+* 0.05 mA x units per emitter. The units sit about 20% above each stage's
+* density, and the resistors are trimmed below that value to take up the
+* stages' emitter resistance and self-heating.
 
-* copy iref into the PMOS mirror
-xqp pg vbm ep gnd npn13G2 nx=1         ; same emitter and resistor as the master, so 0.1 mA
-xrp ep gnd gnd rppd w=1e-6 l=3.58e-6   ; 1 kohm as the master
-xm0 pg pg vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; 0.1 mA unit, Vov about 0.43 V leaves 0.6 V headroom at the copies
+* master and beta helper
+xqm iref vbm gnd gnd npn13G2 nx=1
+xqh vcc iref vbm gnd npn13G2 nx=1
+xrh vbm gnd gnd rppd w=0.5e-6 l=77e-6 b=0
 
-* source the reference currents
-xm1 x1 pg vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; one unit, 0.1 mA into the D1 reference
-xm2 x2 pg vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; one unit, 0.1 mA into the D2 reference
-xm3 x3 pg vcc vcc sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; one and a half units, 0.15 mA into the D3 reference
-xm4 x4 pg vcc vcc sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; one and a half units, 0.15 mA into the stack reference
+* Widlar copy
+xqc pg vbm ew gnd npn13G2 nx=3
+xrw ew gnd gnd rppd w=2e-6 l={(rwidlar-35)/129.6*1e-6} b=0
 
-* bias D1
-* The reference runs about 7 times below the stage's current density to save
-* power. Its emitter resistor carries that Vbe offset as well as the scaled
-* inductor drop, and is part rsil so that the offset grows with temperature.
-xqr1 x1 vb_drv1 er1 gnd npn13G2 nx=1   ; smallest device, 0.1 mA
-xrs1 er1 mr1 gnd rsil w=0.5e-6 l={(rsil1-18)/14*1e-6} b=0 ; rising part of the reference drop
-xrp1 mr1 gnd gnd rppd w=4e-6 l={(rppd1-17.5)/65*1e-6} b=0 ; flat part of the reference drop
-xqf1 vcc x1 vb_drv1 gnd npn13G2 nx=1   ; follower, 0.1 mA plus the stage base current
-xqs1 vb_drv1 vbm es1 gnd npn13G2 nx=1  ; 0.1 mA sink, takes avalanche current out of the bases
-xre1 es1 gnd gnd rppd w=1e-6 l=3.58e-6 ; 1 kohm as the master
-xcc1 x1 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; ccomp at the high-impedance node sets the loop's dominant pole
-xcd1 vb_drv1 gnd cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)} ; decap, small enough to leave the follower pole well above crossover
+* PMOS mirror, 6 units
+* cstart holds pg low while vcc ramps, so the copies start on.
+xcs pg gnd cap_cmim w={sqrt(cstart/1.5e-3)} l={sqrt(cstart/1.5e-3)}
+xmp pg pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=6 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
-* bias D2
-xqr2 x2 vb_drv2 er2 gnd npn13G2 nx=1   ; smallest device, 0.1 mA
-xrs2 er2 mr2 gnd rsil w=0.5e-6 l={(rsil2-18)/14*1e-6} b=0 ; rising part of the reference drop
-xrp2 mr2 gnd gnd rppd w=4e-6 l={(rppd2-17.5)/65*1e-6} b=0 ; flat part of the reference drop
-xqf2 vcc x2 vb_drv2 gnd npn13G2 nx=1   ; follower, 0.1 mA plus the stage base current
-xqs2 vb_drv2 vbm es2 gnd npn13G2 nx=1  ; 0.1 mA sink
-xre2 es2 gnd gnd rppd w=1e-6 l=3.58e-6 ; 1 kohm as the master
-xcc2 x2 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; dominant pole
-xcd2 vb_drv2 gnd cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)} ; decap
+* D0 reference, 12 units for 0.5 mA per emitter
+xm0 x0 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=12 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqr0 x0 br0 er0 gnd npn13G2 nx=1
+xrb0 vb_drv0 br0 gnd rppd w=0.5e-6 l={(rb_drv0-140)/514*1e-6} b=0
+xrr0 er0 gnd gnd rppd w=2e-6 l={(r_drv0-35)/129.6*1e-6} b=0
+xqf0 vcc x0 vb_drv0 gnd npn13G2 nx=1
+xqs0 vb_drv0 vbm gnd gnd npn13G2 nx=1
+xcc0 x0 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
+xcd0 vb_drv0 d0 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
+xrd0 d0 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* bias D3
-xqr3 x3 vb_drv3 er3 gnd npn13G2 nx=1   ; smallest device, 0.15 mA for a density offset of 3.3
-xrs3 er3 mr3 gnd rsil w=0.5e-6 l={(rsil3-18)/14*1e-6} b=0 ; rising part of the reference drop
-xrp3 mr3 gnd gnd rppd w=4e-6 l={(rppd3-17.5)/65*1e-6} b=0 ; flat part of the reference drop
-xqf3 vcc x3 vb_drv3 gnd npn13G2 nx=1   ; follower, 0.1 mA plus the stage base current
-xqs3 vb_drv3 vbm es3 gnd npn13G2 nx=1  ; 0.1 mA sink
-xre3 es3 gnd gnd rppd w=1e-6 l=3.58e-6 ; 1 kohm as the master
-xcc3 x3 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; dominant pole
-xcd3 vb_drv3 gnd cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)} ; decap
+* D1 reference, 8 units for 0.35 mA per emitter
+xm1 x1 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=8 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqr1 x1 br1 er1 gnd npn13G2 nx=1
+xrb1 vb_drv1 br1 gnd rppd w=0.5e-6 l={(rb_drv1-140)/514*1e-6} b=0
+xrr1 er1 gnd gnd rppd w=2e-6 l={(r_drv1-35)/129.6*1e-6} b=0
+xqf1 vcc x1 vb_drv1 gnd npn13G2 nx=1
+xqs1 vb_drv1 vbm gnd gnd npn13G2 nx=1
+xcc1 x1 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
+xcd1 vb_drv1 d1 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
+xrd1 d1 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* bias the stack lower device
-xqr4 x4 vb_low er4 gnd npn13G2 nx=1    ; smallest device, 0.15 mA for a density offset of 3.3
-xrs4 er4 mr4 gnd rsil w=0.5e-6 l={(rsil4-18)/14*1e-6} b=0 ; rising part of the reference drop
-xrp4 mr4 gnd gnd rppd w=4e-6 l={(rppd4-17.5)/65*1e-6} b=0 ; flat part of the reference drop
-xqf4 vcc x4 vb_low gnd npn13G2 nx=1    ; follower, 0.1 mA plus the stage base current
-xqs4 vb_low vbm es4 gnd npn13G2 nx=1   ; 0.1 mA sink
-xre4 es4 gnd gnd rppd w=1e-6 l=3.58e-6 ; 1 kohm as the master
-xcc4 x4 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; dominant pole
-xcd4 vb_low gnd cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)} ; decap
+* D2 reference, 7 units for 0.3 mA per emitter
+xm2 x2 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=7 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqr2 x2 br2 er2 gnd npn13G2 nx=1
+xrb2 vb_drv2 br2 gnd rppd w=0.5e-6 l={(rb_drv2-140)/514*1e-6} b=0
+xrr2 er2 gnd gnd rppd w=2e-6 l={(r_drv2-35)/129.6*1e-6} b=0
+xqf2 vcc x2 vb_drv2 gnd npn13G2 nx=1
+xqs2 vb_drv2 vbm gnd gnd npn13G2 nx=1
+xcc2 x2 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
+xcd2 vb_drv2 d2 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
+xrd2 d2 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* bias the stack upper device
-* The divider sits at vcc/2 + Vbe. Each diode is a one-emitter copy of the
-* upper device at its 1 mA per emitter, and its base resistor copies the drop
-* of the upper feed and of this divider under the upper base current.
-xrt vcc vb_high gnd rppd w=4e-6 l={(rtop-17.5)/65*1e-6} b=0       ; 1.3 mA at tt, so 0.1 mA of base current moves vb_high under 20 mV
-xrb vb_high s1 gnd rppd w=4e-6 l={(rbottom-17.5)/65*1e-6} b=0     ; equal to rtop, which puts vb_high at vcc/2 plus one diode
-xqda s1 ba s2 gnd npn13G2 nx=1         ; 1 mA per emitter, as the upper device at oP1dB
-xrxa s1 ba gnd rppd w=0.5e-6 l={(rmimic-140)/520*1e-6} b=0         ; copies the feed drop at 20 emitters to one, plus 2 kohm for the divider's own drop
-xqdb s2 bb gnd gnd npn13G2 nx=1        ; second diode, as the first
-xrxb s2 bb gnd rppd w=0.5e-6 l={(rmimic-140)/520*1e-6} b=0         ; as the first
-xch vb_high dh cap_cmim w={sqrt(cdec_high/1.5e-3)} l={sqrt(cdec_high/1.5e-3)} ; large decap for the upper feeds
-xrdh dh gnd gnd rsil w=10e-6 l={(rdamp_high-0.9)/0.7*1e-6} b=0     ; damps the large decap
+* D3 reference, 6 units, 0.21 mA per emitter at tt
+* Its reference resistor is rsil, whose tc1 of 3.1e-3 per K lets the drop grow
+* faster than kT/q, so the density rises with temperature as the output stage's
+* clamp needs (0.18 mA per emitter at -20 C, 0.25 at 85 C).
+xm3 x3 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=6 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqr3 x3 br3 er3 gnd npn13G2 nx=1
+xrb3 vb_drv3 br3 gnd rppd w=0.5e-6 l={(rb_drv3-140)/514*1e-6} b=0
+xrr3 er3 gnd gnd rsil w=1e-6 l={(r_drv3-9)/7*1e-6} b=0
+xqf3 vcc x3 vb_drv3 gnd npn13G2 nx=1
+xqs3 vb_drv3 vbm gnd gnd npn13G2 nx=1
+xcc3 x3 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
+xcd3 vb_drv3 d3 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
+xrd3 d3 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* add wire loads
-cw01 iref gnd {cwire}
-cw02 vbm gnd {cwire}
-cw03 e0 gnd {cwire}
-cw04 pg gnd {cwire}
-cw05 ep gnd {cwire}
-cw06 vcc gnd {cwire}
-cw07 x1 gnd {cwire}
-cw08 x2 gnd {cwire}
-cw09 x3 gnd {cwire}
-cw10 x4 gnd {cwire}
-cw11 vb_drv1 gnd {cwire}
-cw12 vb_drv2 gnd {cwire}
-cw13 vb_drv3 gnd {cwire}
-cw14 vb_low gnd {cwire}
-cw15 er1 gnd {cwire}
-cw16 er2 gnd {cwire}
-cw17 er3 gnd {cwire}
-cw18 er4 gnd {cwire}
-cw19 es1 gnd {cwire}
-cw20 es2 gnd {cwire}
-cw21 es3 gnd {cwire}
-cw22 es4 gnd {cwire}
-cw23 vb_high gnd {cwire}
-cw24 s1 gnd {cwire}
-cw25 s2 gnd {cwire}
-cw26 ba gnd {cwire}
-cw27 bb gnd {cwire}
+* stack lower reference, 8 units, 0.25 mA per emitter at tt
+* rsil again, for 0.21 mA per emitter at -20 C and 0.30 at 85 C.
+* Two units of the error-pair load, about 50 uA from the master, flow in r_low.
+* That drop does not scale with temperature as the rest does, which takes out
+* the HBT emitter resistance that the stage drops and the reference does not.
+xm4 x4 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=8 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqr4 x4 br4 er4 gnd npn13G2 nx=1
+xrb4 vb_low br4 gnd rppd w=0.5e-6 l={(rb_low-140)/514*1e-6} b=0
+xrr4 er4 gnd gnd rsil w=1e-6 l={(r_low-9)/7*1e-6} b=0
+xmf4 er4 l2 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m={units_flat} as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqf4 vcc x4 vb_low gnd npn13G2 nx=1
+xqs4 vb_low vbm gnd gnd npn13G2 nx=1
+xcc4 x4 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
+xcd4 vb_low d4 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
+xrd4 d4 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
+
+* stack upper reference
+xrt vcc ref gnd rppd w=1e-6 l={(rdiv-70)/260*1e-6} b=0
+xrb ref s1 gnd rppd w=1e-6 l={(rdiv-70)/260*1e-6} b=0
+xqda s1 s1 s2 gnd npn13G2 nx=1
+xqdb s2 s2 gnd gnd npn13G2 nx=1
+
+* level shifters
+xqa vcc ref ae gnd npn13G2 nx={nx_offset}
+xqsa ae vbm gnd gnd npn13G2 nx=1
+xqb vcc vb_high be gnd npn13G2 nx=1
+xqsb be vbm gnd gnd npn13G2 nx=1
+xqhs vcc h he gnd npn13G2 nx=1
+xqss he vbm gnd gnd npn13G2 nx=1
+
+* error pairs with one mirror load
+* The second pair is three copies of the first, so the loop settles at
+* vb_high = ref + 3 x (h - vb_high), which is ref plus three times the drop of
+* rsense. With rsense at a sixth of the upper base feed, vb_high would rise by
+* that feed's whole drop at any beta. In the amplifier rsense is 40 ohm, about
+* a third of that, because the split is centred at the oP1dB current with the
+* rest of the feed drop in place (row vce_imbalance).
+xq1 g ae t1 gnd npn13G2 nx=1
+xq2 l2 be t2 gnd npn13G2 nx=1
+xre1 t1 tail1 gnd rppd w=1e-6 l={(rdegen-70)/260*1e-6} b=0
+xre2 t2 tail1 gnd rppd w=1e-6 l={(rdegen-70)/260*1e-6} b=0
+xqt1 tail1 vbm gnd gnd npn13G2 nx=1
+xq3 g he t3 gnd npn13G2 nx=1 m=3
+xq4 l2 be t4 gnd npn13G2 nx=1 m=3
+xre3 t3 tail2 gnd rppd w=1e-6 l={(rdegen-70)/260*1e-6} b=0 m=3
+xre4 t4 tail2 gnd rppd w=1e-6 l={(rdegen-70)/260*1e-6} b=0 m=3
+xqt2 tail2 vbm gnd gnd npn13G2 nx=3
+
+xml2 l2 l2 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m={units_load} as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xml1 g l2 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m={units_load} as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
+* pass device and load sense
+xmpass h g vcc vcc sg13_hv_pmos w=22u l=0.5u ng=2 m={units_pass} as=7.48p ad=4.18p ps=23.4u pd=0.76u
+xrsense h vb_high gnd rppd w=4e-6 l={(rsense-17.5)/65*1e-6} b=0
+xrbleed h gnd gnd rppd w=0.5e-6 l={(rbleed-140)/514*1e-6} b=0
+
+* compensation and decap
+* Both sit on h, so that rsense carries the base current alone. The damped
+* 10 pF holds h within a 0.5 ns level of the power sweep. A decap on
+* vb_high would put its charging current into the sense and make the loop
+* unstable.
+xcm g cz cap_cmim w={sqrt(cmiller/1.5e-3)} l={sqrt(cmiller/1.5e-3)}
+xrz cz h gnd rppd w=1e-6 l={(rzero-70)/260*1e-6} b=0
+xch h dh cap_cmim w={sqrt(cdec_high/1.5e-3)} l={sqrt(cdec_high/1.5e-3)}
+xrdh dh gnd gnd rppd w=2e-6 l={(rdamp_high-35)/129.6*1e-6} b=0
+
+* wire loads
+cw00 iref gnd {cwire}
+cw01 vbm gnd {cwire}
+cw02 pg gnd {cwire}
+cw03 ew gnd {cwire}
+cw04 x0 gnd {cwire}
+cw05 x1 gnd {cwire}
+cw06 x2 gnd {cwire}
+cw07 x3 gnd {cwire}
+cw08 x4 gnd {cwire}
+cw09 vb_drv0 gnd {cwire}
+cw10 vb_drv1 gnd {cwire}
+cw11 vb_drv2 gnd {cwire}
+cw12 vb_drv3 gnd {cwire}
+cw13 vb_low gnd {cwire}
+cw14 vb_high gnd {cwire}
+cw15 ref gnd {cwire}
+cw16 g gnd {cwire}
 .ends bias

@@ -9,27 +9,38 @@
 .param return={max(leadscale*3p, 0.01p)}
 
 * bias
-xbias iref vcc_bias gnd vb1 vb2 vb3 vblow vbhigh bias ccomp=0.1p rfeed_high=700
-+ rsil3=372 rppd3=193 rsil4=281 rppd4=166 rtop=297 rbottom=203
+xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias r_drv3=449 r_low=210 rb_drv3=4.53k rb_low=3.06k
 
 * input match and D0
-xmin inp inn e0p e0n ground0 match_in cser=43.5f lshunt=159p
-xd0 e0p e0n c0p c0n vb1 ground0 plate0p plate0n driver devices=2 nx=2 cdec=140f
+xmin inp inn e0p e0n ground0 match_in cser=1p lshunt=300p cshunt=15f
+xd0 e0p e0n c0p c0n vb0 ground0 plate0p plate0n driver_tied devices=2 nx=2 lstrap=0.2p ctie=1p rtie=40
++ rfeed=200
 
 * D1
-xmid0 c0p c0n e1p e1n vcc_drv ground1 match_mid lchoke=56.3p cser=14.6f lshunt=52.9p
-xd1 e1p e1n c1p c1n vb1 ground1 plate1p plate1n driver devices=2 nx=5 cdec=140f
+xmid0 c0p c0n e1p e1n vcc_drv ground1 match_mid rdrop=30 lchoke=300p cshunt=3f cblock=1p lseries=78p
++ lshunt=150p
+xd1 e1p e1n c1p c1n vb1 ground1 plate1p plate1n driver_tied devices=1 nx=10 lstrap=0.2p ctie=1p rtie=40
++ rfeed=200
 
 * D2
-xmid1 c1p c1n e2p e2n vcc_drv ground2 match_mid lchoke=56.3p cser=14.6f lshunt=52.9p
-xd2 e2p e2n c2p c2n vb2 ground2 plate2p plate2n driver devices=2 nx=10 cdec=140f
+xmid1 c1p c1n e2p e2n vcc_drv ground2 match_mid rdrop=26 lchoke=300p cshunt=7f cblock=1p lseries=39.4p
++ lshunt=120p
+xd2 e2p e2n c2p c2n vb2 ground2 plate2p plate2n driver_tied devices=2 nx=10 lstrap=0.2p ctie=1p rtie=40
++ rfeed=200
 
 * D3
-xmid2 c2p c2n e3p e3n vcc_drv ground3 match_mid lchoke=300p cser=2p lshunt=77.8p
-xd3 e3p e3n c3p c3n vb3 ground3 plate3p plate3n driver devices=4 nx=10 cdec=140f rfeed=100
+* Its two base decaps share one plate, so the differential mode sees the
+* 8 pF decaps in series and the common mode the 10 ohm leg to the leads.
+xmid2 c2p c2n e3p e3n vcc_drv ground3 match_mid rdrop=12 wdrop=20e-6 lchoke=300p cshunt=5.5f cblock=1p
++ lseries=19.7p lshunt=60p
+xd3 e3p e3n c3p c3n vb3 ground3 plate3 plate3 driver devices=4 nx=10 cdec=8p rdec=0.15 wdec=120e-6
++ rfeed=30 cwire=6f
+xleg3 plate3 leg3 gnd rsil w=10e-6 l={(10-0.9)/7*10e-6} b=0
 
 * output stack
-xmid3 c3p c3n e4p e4n vcc_drv ground4 match_mid lchoke=11p cser=70f lshunt=12p cdec=2p rdamp=15
+* The stack's emitter return is the 20 pH shunt inductor of mid3, 0.16 ohm.
+xmid3 c3p c3n e4p e4n vcc_drv ground4 match_mid rdrop=8.4 wdrop=40e-6 cfeed=200f lchoke=200p cshunt=1f
++ cblock=1p lseries=12.1p lshunt=20p
 xstack e4p e4n midp midn colp coln vblow vbhigh ground4 plate4p plate4n platecbp platecbn stack
 xmout colp coln midp midn outp outn vcc_out ground5 match_out
 
@@ -40,8 +51,8 @@ xlead1p plate1p ground1 inductor l={lead}
 xlead1n plate1n ground1 inductor l={lead}
 xlead2p plate2p ground2 inductor l={lead}
 xlead2n plate2n ground2 inductor l={lead}
-xlead3p plate3p ground3 inductor l={lead}
-xlead3n plate3n ground3 inductor l={lead}
+xlead3p leg3 ground3 inductor l={lead}
+xlead3n leg3 ground3 inductor l={lead}
 xlead4p plate4p ground4 inductor l={lead}
 xlead4n plate4n ground4 inductor l={lead}
 xleadcbp platecbp ground4 inductor l={lead}

@@ -8,6 +8,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.alpha import derived, simulated
+from measure.netlist import read_run_netlist, stages
 from measure.records import print_figure, read_table, run_folder, run_post
 from measure.tones import at_point, compression, dbm, level_windows, phasor
 
@@ -17,13 +18,7 @@ HOLD = 0.3e-9
 START = 0.1e-9
 SOURCE_OHM = 50.0
 LOAD_OHM = 100.0
-UPPER = {"p": ["xup1p", "xup2p"], "n": ["xup1n", "xup2n"]}
-# C_b of each upper base in cells/stack.sp (the cbase parameter's default)
 OPERATING_POINT = ("upper_cpi_ff", "upper_cmu_ff", "upper_rb_ohm", "upper_cb_ff")
-
-
-def device(name, terminal):
-    return f"@q.xpa.xstack.{name}.qnpn13g2[{terminal}]"
 
 
 def read_operating_point(log_path):
@@ -45,14 +40,21 @@ def read_operating_point(log_path):
     return values
 
 
-def side_alpha(time, columns, side, window):
+def upper_row(folder):
+    """The upper row of the output stack, read from the run's netlist."""
+    rows = stages(read_run_netlist(folder))
+    return rows[-1]
+
+
+def side_alpha(time, columns, upper, side, window):
     def tone(vector):
         return phasor(time, vector, window[0], window[1], FREQUENCY)
 
-    emitter = tone(sum(columns[device(name, "ie")] for name in UPPER[side]))
-    load = tone(-sum(columns[device(name, "ic")] for name in UPPER[side]))
-    mid = tone(columns[f"v(xpa.mid{side})"])
-    collector = tone(columns[f"v(xpa.col{side})"])
+    # terminal currents into the upper emitter and out of its collector
+    emitter = tone(upper.emitter_sign[side] * columns[upper.emitter_strap[side]])
+    load = tone(upper.collector_sign[side] * columns[upper.collector_strap[side]])
+    mid = tone(columns[upper.emitter_node[side]])
+    collector = tone(columns[upper.collector_node[side]])
     alpha = simulated(emitter, mid, load, collector)
     in_phase = np.real(emitter * np.conj(mid)) / abs(mid)
     return alpha, abs(mid) / in_phase
@@ -62,9 +64,11 @@ def main(argv=None):
     folder = run_folder(argv or sys.argv)
     path = os.path.join(folder, "alpha.txt")
     print(f"reading {path}", file=sys.stderr)
-    names = ["v(sourcep)", "v(sourcen)", "v(inp)", "v(inn)", "v(outp)", "v(outn)",
-             "v(xpa.midp)", "v(xpa.midn)", "v(xpa.colp)", "v(xpa.coln)"]
-    names += [device(name, terminal) for side in "pn" for name in UPPER[side] for terminal in ("ic", "ie")]
+    upper = upper_row(folder)
+    names = ["v(sourcep)", "v(sourcen)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+    for side in "pn":
+        names += [upper.emitter_node[side], upper.collector_node[side],
+                  upper.emitter_strap[side], upper.collector_strap[side]]
     time, columns = read_table(path, names)
     point = read_operating_point(os.path.join(folder, "run.log"))
     if time[-1] < START + LEVELS * HOLD - 1e-12:
@@ -85,7 +89,7 @@ def main(argv=None):
         output = phasor(time, columns["v(outp)"] - columns["v(outn)"], window[0], window[1], FREQUENCY)
         pin.append(power_in)
         pout.append(abs(output) ** 2 / (2 * LOAD_OHM))
-        per_side = [side_alpha(time, columns, side, window) for side in "pn"]
+        per_side = [side_alpha(time, columns, upper, side, window) for side in "pn"]
         alphas.append(np.mean([value[0] for value in per_side]))
         loads.append(np.mean([value[1] for value in per_side]))
 

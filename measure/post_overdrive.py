@@ -10,7 +10,7 @@ from measure.tones import mean_value, worst
 FREQUENCY = 135e9
 DRIVE_START = 1e-9
 HELD = 30e-9
-BIAS_NODES = ["v(xpa.vb1)", "v(xpa.vb2)", "v(xpa.vb3)", "v(xpa.vblow)", "v(xpa.vbhigh)"]
+BIAS_NODES = ["v(xpa.vb0)", "v(xpa.vb1)", "v(xpa.vb2)", "v(xpa.vb3)", "v(xpa.vblow)", "v(xpa.vbhigh)"]
 
 
 def drift(time, columns):

@@ -14,12 +14,12 @@ from measure.table import main as print_table
 FREQUENCY = 135e9
 
 
-def bias_record(move_volts, node_index):
+def bias_record(move_volts, moving):
     time = np.arange(0, 31.2e-9, 1e-12)
     columns = {}
     for index, name in enumerate(BIAS_NODES):
         value = 0.9 + 1e-3 * np.sin(2 * np.pi * FREQUENCY * time)
-        if index == node_index:
+        if name == moving:
             value = value + move_volts * np.clip((time - 1e-9) / 30e-9, 0, 1)
         columns[name] = value
     return time, columns
@@ -27,27 +27,27 @@ def bias_record(move_volts, node_index):
 
 def test_drift_of_one_node():
     print("a 15 mV drift on vb_low must read 15 mV there and none elsewhere")
-    time, columns = bias_record(15e-3, 3)
+    time, columns = bias_record(15e-3, "v(xpa.vblow)")
     moves = drift(time, columns)
     assert moves["v(xpa.vblow)"] == pytest.approx(15e-3, abs=2e-4)
     assert abs(moves["v(xpa.vb1)"]) < 1e-5
 
 
 def test_drift_sign_is_kept():
-    time, columns = bias_record(-30e-3, 0)
+    time, columns = bias_record(-30e-3, "v(xpa.vb1)")
     moves = drift(time, columns)
     assert moves["v(xpa.vb1)"] == pytest.approx(-30e-3, abs=3e-4)
 
 
 def test_short_overdrive_record_fails():
-    time, columns = bias_record(0.0, 0)
+    time, columns = bias_record(0.0, "v(xpa.vb1)")
     keep = time < 20e-9
     with pytest.raises(MeasureError, match="30 ns"):
         drift(time[keep], {name: value[keep] for name, value in columns.items()})
 
 
 def test_overdrive_record_round_trip(case_folder):
-    time, columns = bias_record(5e-3, 4)
+    time, columns = bias_record(5e-3, "v(xpa.vbhigh)")
     step = slice(None, None, 10)
     path = os.path.join(case_folder, "overdrive.txt")
     write_record(path, "time", {name: value[step] for name, value in columns.items()}, time[step])
