@@ -17,7 +17,7 @@ FREQUENCY = 135e9
 def bias_record(move_volts, moving):
     time = np.arange(0, 31.2e-9, 1e-12)
     columns = {}
-    for index, name in enumerate(BIAS_NODES):
+    for name in BIAS_NODES:
         value = 0.9 + 1e-3 * np.sin(2 * np.pi * FREQUENCY * time)
         if name == moving:
             value = value + move_volts * np.clip((time - 1e-9) / 30e-9, 0, 1)
