@@ -350,3 +350,40 @@ that checked it, and R31 from the budget recomputed with them.
      - Each driver's choke is fed through a kit resistor that drops about
        0.3 V at its oP1dB current, so a 30 ohm load line stays within 2.0 V.
      - Rows pae_op1db and peak_vce; psweep's ledger.
+
+Changes after the redesign
+--------------------------
+
+Two changes to the plan came from block simulations of the redesign. They
+were checked by the runs named in their rows, not by a separate reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R32
+     - The plan holds the stack at 0.3 mA per emitter at every corner. The
+       output stage alone then compresses softly at slow_cold (gap
+       2.79 dB), because at -20 C the same current gives a much lower
+       quiescent emitter resistance than at 85 C.
+     - serious
+     - The stack and D3 densities rise with temperature (0.21 mA per
+       emitter at -20 C, 0.25 at 27 C, 0.30 at 85 C for the stack), made by
+       rsil reference resistors in the bias. The fast process at -20 C
+       would want 25% more for the swing ratio, which a tracking bias cannot
+       give.
+     - Rows compression_gap and swing_ratio at every corner; quiescent bench
+       (output-stage current) at every corner.
+   * - R33
+     - A divider of supply share 0.5 over two diodes cannot hold the stack
+       split within 30 mV, because the drop on the 700 ohm upper feeds moves
+       from 20 to 139 mV as beta runs from 1620 to 230 over the corners.
+     - serious
+     - vb_high comes from a regulator whose reference is that divider and
+       whose load sense adds part of the feed drop.
+     - Project row vce_imbalance at every corner.
