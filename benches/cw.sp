@@ -20,9 +20,9 @@ viref iref_source iref 0
 rref iref 0 1meg
 
 * 2 x 50 ohm antiphase source
-* -9.37 dBm available, the psweep level just past the input 1 dB point at tt,
-* from 0.1 ns with a 100 ps ramp, held to 30.1 ns.
-.param amplitude=0.152095
+* -13.53 dBm available, the psweep level just past the input 1 dB point at
+* tt, from 0.1 ns with a 100 ps ramp, held to 30.1 ns.
+.param amplitude=0.0941986
 bsourcep sourcep 0 v = {amplitude}*min(time/100p, 1)*sin(2*pi*fc*time)
 bsourcen sourcen 0 v = -v(sourcep)
 rsourcep sourcep inp 50

@@ -3,7 +3,7 @@
 + rwidlar=540 r_drv0=288 r_drv1=422 r_drv2=470 r_drv3=531 r_low=249 units_flat=2
 + rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=15.1k rb_low=10.2k
 + rdiv=4.4k rsense=40 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=6 rzero=1k cmiller=1p cstart=0.5p
-+ ccomp=0.3p cdec=1p rdamp=100 cdec_low=10p rdamp_low=40 cdec_high=10p rdamp_high=40 cwire=2f
++ ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cwire=2f
 
 * Each output sits at the Vbe of its reference HBT plus the drop of the
 * reference resistor, and that drop is a PMOS copy of the Widlar current. With
@@ -75,10 +75,7 @@ xcd3 vb_drv3 d3 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrd3 d3 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
 * stack lower reference, 8 units, 0.25 mA per emitter at tt
-* rsil again, for 0.21 mA per emitter at -20 C and 0.30 at 85 C. Its output
-* decap is 10 pF behind 40 ohm, ten times the drivers', so that vb_low holds
-* within a 0.5 ns level of the power sweep while the stack's base current
-* steps up with the clamp.
+* rsil again, for 0.21 mA per emitter at -20 C and 0.30 at 85 C.
 * Two units of the error-pair load, about 50 uA from the master, flow in r_low.
 * That drop does not scale with temperature as the rest does, which takes out
 * the HBT emitter resistance that the stage drops and the reference does not.
@@ -90,8 +87,8 @@ xmf4 er4 l2 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m={units_flat} as=2.04p ad=2.0
 xqf4 vcc x4 vb_low gnd npn13G2 nx=1
 xqs4 vb_low vbm gnd gnd npn13G2 nx=1
 xcc4 x4 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
-xcd4 vb_low d4 cap_cmim w={sqrt(cdec_low/1.5e-3)} l={sqrt(cdec_low/1.5e-3)}
-xrd4 d4 gnd gnd rppd w=2e-6 l={(rdamp_low-35)/129.6*1e-6} b=0
+xcd4 vb_low d4 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
+xrd4 d4 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
 * stack upper reference
 xrt vcc ref gnd rppd w=1e-6 l={(rdiv-70)/260*1e-6} b=0

@@ -1,15 +1,121 @@
 Design notes
 ============
 
-These notes keep every design failure met while the amplifier was built:
-what was seen, why, what was changed, and the run that showed it. Runs are
-named by their command. Unless a note says otherwise, every figure comes from
-the schematic (no layout is drawn yet) at the corner named.
+These notes keep the design tables of the amplifier and every design failure
+met while it was built: what was seen, why, what was changed, and the run
+that showed it. Runs are named by their command. Unless a note says
+otherwise, every figure comes from the schematic (no layout is drawn yet) at
+the corner named.
 
-Each entry below counts as one recorded attempt at the rows it names.
+Each entry with a symptom, under "First cut" and "Redesign", counts as one
+recorded attempt at the rows it names. Figures marked "block bench" come from development benches
+of one block, with ideal DC bias voltages behind the cells' own feed
+resistors, that are not kept in the project; you cannot repeat them from it,
+and the whole-amplifier runs named beside them are the ones that count.
+
+Quiescent densities
+-------------------
+
+A clamped common-base stage keeps a flat gain up to its knee only when its
+quiescent emitter resistance kT/(qI) is about the same at every corner. At a
+fixed 0.30 mA per emitter the output stage alone compressed softly at
+slow_cold (gap 2.79 dB, block bench), and with the stack's density scaled
+with absolute temperature the gap fell to 0.28 to 0.82 dB at every corner
+(block bench). The stack and D3 therefore run at densities that rise with
+temperature:
+
+==========  ===================================  ==============================
+corner      stack, mA per emitter (aim)          D3, mA per emitter (aim)
+==========  ===================================  ==============================
+slow_cold   0.212                                0.176
+tt          0.251                                0.209
+slow_hot    0.30 to 0.33                         0.25 to 0.275
+fast_cold   0.265                                0.221
+fast_hot    0.30 to 0.33                         0.25 to 0.275
+==========  ===================================  ==============================
+
+The bias cell makes the slope with an rsil reference resistor (tc1 of
+3.1e-3 per K against 1.7e-4 for rppd) in the D3 and stack references, so the
+reference drop grows faster than kT/q. It cannot give the fast process at
+-20 C its extra 25%, because every reference tracks the HBT corner. The
+drivers D0 to D2 keep the constant densities of the plan (0.5, 0.35 and
+0.30 mA per emitter).
+
+Interfaces
+----------
+
+Each interstage is a lowpass L-match (shunt capacitance at the driving
+collector, mostly the device's own, a 1 pF DC block and a series inductor
+toward the next emitter, a shunt inductor at that emitter as its DC return)
+designed between the two impedances below. Impedances are per side at
+135 GHz. The load line is the collector's load with the device's own output
+capacitance taken back out, so a real value means a matched collector.
+"At drive" is the level where D2 delivers 9.2 dBm into D3 for the front
+interfaces, and the output stage's oP1dB for the last one. All come from
+block benches.
+
+=========  ==========  =====================  =====================  ==========  =======================
+corner     interface   next emitter,          next emitter,          load line   load line seen,
+                       quiescent (ohm)        at drive (ohm)         needed      quiescent / at drive
+=========  ==========  =====================  =====================  ==========  =======================
+tt         pads, D0    23.9+10.2j             26.1+7.0j              50 source   S11 -10.6 dB
+tt         D0, D1      12.7+5.2j              13.6+3.2j              240         297 / 270 ohm
+tt         D1, D2      6.9+2.1j               7.2+1.0j               110         138 / 126 ohm
+tt         D2, D3      6.1+2.8j               5.9+2.2j               55          59 / 56 ohm
+tt         D3, stack   5.41+0.88j             5.03-0.02j             30          28.6 / 25.2 ohm
+slow_hot   pads, D0    34.6+11.3j             40.1+2.0j              50 source   S11 -15.3 dB
+slow_hot   D0, D1      18.1+4.6j              18.9+1.3j              240         241 / 215 ohm
+slow_hot   D1, D2      9.6+1.8j               9.9+0.5j               110         114 / 104 ohm
+slow_hot   D2, D3      7.9+3.0j               7.6+2.5j               55          54 / 52 ohm
+slow_hot   D3, stack   6.12+0.99j             5.86+0.19j             30          29.2 / 26.3 ohm
+=========  ==========  =====================  =====================  ==========  =======================
+
+The source seen from the stack emitters is 4.78-5.60j ohm at tt and
+4.46-3.36j ohm at slow_hot, only one times their input resistance, not the
+three times that the plan asks (block bench). The upper collector sees
+R_L^II of 82 ohm at tt and 77 ohm at slow_hot: a lower R_L^II than the plan's
+115 ohm loses less in the output choke and gave both more gain and more
+output power (122 down to 89 ohm at tt raised the stage's gain from 4.26 to
+4.83 dB and its oP1dB from 13.78 to 15.46 dBm, block bench).
+
+Base networks and their tolerance
+---------------------------------
+
+D0, D1 and D2 tie their p and n bases on the axis through 0.2 pH a side
+(cell driver_tied), with a common leg of 40 ohm rsil and two 0.5 pF halves to
+the plates. D3 keeps per-side 8 pF decaps whose plates meet on one node and
+reach the two leads through a 10 ohm rsil. The stack ties its lower bases on
+one node (two 1 pF decaps through 10 ohm each to the plates) and keeps the
+upper bases apart, each with its own C_b of 44 fF.
+
+The terminal K stays high even when a base network is taken far past its
+estimate, so each tolerance below is the lead or strap at which a kick at
+fast_cold (method=trap, 0.1 ps step, input off) first leaves a ring in the
+last nanosecond (block benches).
+
+==========================================  =================  ======================
+network                                     estimate           quiet up to
+==========================================  =================  ======================
+D0 strap, per side                          0.2 pH             25 pH
+D1 strap, per side                          0.2 pH             10 pH (rings at 15)
+D2 strap, per side                          0.2 pH             4 pH (rings at 6)
+D0 to D2 plate leads                        10 pH              400 pH
+D3 strap between its plates                 under 1 pH         32 pH
+D3 common-leg leads                         10 pH              1 nH
+stack lower-base tie, per side              under 0.5 pH       5 pH (rings at 6)
+stack lower decap leads (common mode)       10 pH              1 nH
+C_b leads                                   10 pH              320 pH
+==========================================  =================  ======================
+
+Every tolerance covers twice its estimate. Inside the whole amplifier the
+project's own bench quiet_internal kicks every interstage node in both modes
+with every lead at twice its estimate (row quiet_internal).
+
+First cut
+---------
 
 Bias start-up slower than the power-up bench
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: After the 20 ns power-up of the quiescent bench, vb_drv1 read
    0.024 V and vb_low 0.216 V, and the output stage drew 2 uA at tt. The
@@ -30,7 +136,7 @@ Bias start-up slower than the power-up bench
    signoff/jelpa.toml`` with 0.2 pF (startup_settled 6.0 mV at slow_hot).
 
 A pulse kick that never reached the output
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The quiet bench's post failed with the kick reaching the output at
    0.08 mV.
@@ -44,7 +150,7 @@ A pulse kick that never reached the output
 :Run: ``signoff sim signoff/jelpa.toml quiet --corner tt``.
 
 Small-signal gain far under its budget
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With first-guess interstage networks the whole amplifier gave
    -1.8 dB of S21 at tt. Tuning match_in and the two interstages before D3
@@ -57,14 +163,15 @@ Small-signal gain far under its budget
    budgeted 7.5 to 8 dB, and every stage loses about 3.7 dB of MAG from tt
    to slow_hot (table below), so four stages lose about 10 dB together. The
    match_mid before the stack loses 1.5 to 2.7 dB against its 1.2 dB budget.
-:Fix: None yet. Rows gain and function stand in signoff/pending with their
+:Fix: None in the first cut. Rows gain and function stand in signoff/pending with their
    best figures. Note that part of the gain at tt and fast_cold comes from
    the lead inductance of the base decaps (next entry).
 :Run: ``signoff sim signoff/jelpa.toml sparam --corner tt`` and
-   ``--corner slow_hot``; the one-stage MAG figures are in the MAG section.
+   ``--corner slow_hot`` on the first cut (gone with it); the one-stage MAG
+   figures are in the MAG section.
 
 Output stage compresses early
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: On the output stage alone (D3, its interstage, the stack and
    match_out, ideal bias), oP1dB was 7.0 dBm at slow_hot, 8.7 dBm at
@@ -76,14 +183,15 @@ Output stage compresses early
    10% with drive because the 1.4 ohm of internal emitter resistance per side
    weakens the DC current clamp. Runs with self-heating off, or with the
    card's ikf four times larger, changed nothing.
-:Fix: None yet. Rows op1db, compression_gap and pae_op1db stand in
+:Fix: None in the first cut. Rows op1db, compression_gap and pae_op1db stand in
    signoff/pending.
-:Run: the output-stage staircase of the first cut at five corners (run
-   folder of the output stage, not kept in the project), then
-   ``signoff sim signoff/jelpa.toml psweep`` on the whole amplifier.
+:Run: the output-stage staircase of the first cut at five corners, in a
+   block development bench that is not kept in the project, so its figures
+   cannot be repeated from it; then ``signoff sim signoff/jelpa.toml psweep``
+   on the whole first-cut amplifier (also gone with the first cut).
 
 One-stage MAG and U
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 ``make mag`` runs benches/mag.sp, one side of a stage with its emitter
 current forced, its base held by an ideal decap and no lead inductance, at
@@ -110,7 +218,7 @@ the design review).
      - 5.66
 
 Unstable with twice the estimated lead inductance
--------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With every lead and ground-return inductance at twice its
    estimate, the differential K falls to -3.6 and |Delta| rises to 1.41 at
@@ -122,7 +230,7 @@ Unstable with twice the estimated lead inductance
    a negative resistance at the stack emitters. A 3 or 6 ohm damping resistor
    in series with that decap raised K only to -0.6 or 0.4, and a 60 fF decap
    made it stable (K 1.8) but dropped the gain at the estimate to 8.2 dB.
-:Fix: None yet. Rows stability_k_leads_doubled and
+:Fix: None in the first cut. Rows stability_k_leads_doubled and
    stability_delta_leads_doubled stand in signoff/pending. A separate cut of
    the driver chain alone (match_in to D3, D1 two nx=2 and D2 two nx=4 a
    side, base decaps of 68 to 100 fF that stay capacitive) was stable with
@@ -134,10 +242,13 @@ Unstable with twice the estimated lead inductance
    must keep each base lead under its 10 pH estimate, and the base network
    must be designed to stay capacitive past it.
 :Run: ``signoff sim signoff/jelpa.toml sparam_leads --corner fast_cold``
-   and variants of its deck with the decap changed.
+   on the first cut. The damping and decap variants and the separate
+   driver-chain cut were edited copies of the first cut's deck and cells,
+   which are not kept, so those figures cannot be repeated from the
+   project.
 
 Driver chain compresses before the output stack
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The whole amplifier reaches oP1dB of only 3.2 dBm at tt, with
    Psat minus oP1dB of 4.1 dB. Its gain droops from the first levels on, D2
@@ -145,9 +256,11 @@ Driver chain compresses before the output stack
    output stage's current rises only from 27 to 38 mA.
 :Cause: The interstages were tuned for small-signal gain, so D2 drives D3's
    low emitter impedance almost directly and runs out of current before D3
-   drives the stack into its clamp. D1 (two nx=1 a side) reaches 4.6 mA per
-   emitter and 2.3 V peak Vce at the top of the sweep.
-:Fix: None yet. D2 and D1 must be sized from the stack's input at Psat
+   drives the stack into its clamp. The first-cut post printed 4.6 mA per
+   emitter for D1 at the top of the sweep, but it had counted D2 on half its
+   emitters (design review, R19). D1's own peak was 2.76 mA at tt and
+   3.64 mA at slow_hot, and D1 reached 2.3 V peak Vce.
+:Fix: None in the first cut. D2 and D1 must be sized from the stack's input at Psat
    backwards, as D3 was, and the interstages tuned on large-signal gain.
    Rows op1db, compression_gap, pae_op1db, backoff_current,
    peak_current_per_emitter and peak_vce stand in signoff/pending.
@@ -155,7 +268,7 @@ Driver chain compresses before the output stack
    printed by ``make sweep``).
 
 Mid-node split off at the oP1dB current
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With equal 250 ohm divider resistors, vb_high sat at 2.171 V at tt
    and the DC Vce of the upper device was 124 mV under the lower one at
@@ -170,11 +283,157 @@ Mid-node split off at the oP1dB current
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` before and
    after, and ``signoff run signoff/jelpa.toml``.
 
+Redesign
+--------
+
+Inductor DC resistance in the emitter returns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The inductor cell put its 135 GHz loss resistance in series at DC
+   too, 3 to 9 ohm in every emitter return and 17 ohm in a 300 pH choke,
+   and its Q was 1.5 at 13.5 GHz.
+:Cause: A plain L with the series R that gives Q = 15 at 135 GHz.
+:Fix: A skin-effect ladder (cells/inductor.sp) with 8 mohm per pH at DC, a
+   loss that rises with the square root of frequency from 10 to 300 GHz and
+   Q = 15 at 135 GHz. On the first-cut amplifier the tone gain at tt rose
+   from 13.0 to 14.7 dB with the new cell alone.
+:Run: ``signoff sim signoff/jelpa.toml inductor --corner tt`` (Q 15.0 at
+   135 GHz, 8.0 mohm per pH, loss exponent 0.48 from 10 to 135 GHz and 0.43
+   from 135 to 300 GHz) and ``signoff sim signoff/jelpa.toml tone --corner
+   tt`` before and after.
+
+Driver collectors loaded by their dropping resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first redesigned front chain gave 4.2, 3.8 and 4.2 dB per
+   stage at tt and about 1 dB at slow_hot (block bench).
+:Cause: The dropping resistor sat right behind the choke and loaded each
+   collector with about 725 ohm at 135 GHz.
+:Fix: A 150 fF bypass at each choke top. The choke and the bypass resonate
+   near 25 GHz, where the resistor damps them.
+:Run: front-chain block bench, runs r1 and r2.
+
+Common mode of D0 unstable with its leads doubled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Common-mode K of -3.7 at 117 GHz with D0's plate leads doubled
+   (block bench).
+:Cause: The tied base's common leg (1 pF with 6 ohm) is inductive above
+   40 GHz.
+:Fix: 40 ohm in the common leg. Common-mode K is 20 or more at every corner
+   with the leads doubled.
+:Run: front-chain block bench, sparams at every corner.
+
+D3 gain lost in its base-decap resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: D3 with mid3 gave 3.0 dB at tt and 0.0 dB at slow_hot (block
+   bench).
+:Cause: With D3's two plates joined, each side's rdec lies in the
+   differential base path of 40 emitters, and a 10 um rsil cannot go under
+   its 0.9 ohm of contact resistance.
+:Fix: The driver cell's wdec parameter. D3 uses 120 um, 0.15 ohm and 8 pF,
+   which gave 4.35 dB at tt and 1.55 dB at slow_hot.
+:Run: output-stage block bench, runs r26 to r29.
+
+Soft compression of the output stage at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Gap of 2.79 dB at slow_cold for the output stage alone, with the
+   stack at 0.30 mA per emitter. D3 and the stack each drooped about 0.5 dB
+   before the knee.
+:Cause: 0.30 mA per emitter is too dense at -20 C (see Quiescent densities).
+:Fix: Densities that rise with temperature, 0.8 times the output stage's
+   current at slow_cold gave a gap of 0.68 dB, and the final network 0.28 dB.
+   In the bias cell the D3 and stack references use rsil.
+:Run: output-stage block bench, runs r31, m01, m02, p01 and c06;
+   ``signoff sim signoff/jelpa.toml quiescent`` at tt, slow_hot, slow_cold
+   and fast_cold for the bias (stack at 0.253, 0.299, 0.214 and 0.217 mA
+   per emitter).
+
+Swing ratio spread by the cap corner of C_b
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Swing ratio of 0.83 at fast_hot and 1.33 at slow_cold with C_b of
+   43 fF, and 0.73 at fast_cold at the lower cold density (block bench).
+:Cause: C_b is a cap_cmim that the cap corners move by 10%, and the ratio
+   moves about 0.05 per fF. At a low density the gain expands before the
+   knee, so oP1dB lands past the point where the upper device saturates.
+:Fix: C_b of 44 fF and R_L^II of about 80 ohm (series cap 21 fF). The block
+   gave 0.88 to 1.15 over the corners with the fast_cold density 25% above
+   the temperature rule, which the bias cannot give (see Quiescent
+   densities).
+:Run: output-stage block bench, runs d01, c01 to c06, p01.
+
+vb_high tracking with a plain divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With a divider of supply share 0.5 over two diodes and a diode
+   mimic of the upper feed, the upper minus lower Vce at 1.07 mA per emitter
+   ranged from -54 mV (fast_hot) to +302 mV (slow_hot) (block bench).
+:Cause: The stack's beta runs from about 230 to 1620 over the corners, so
+   the drop on the 700 ohm upper feeds moves from 20 to 139 mV.
+:Fix: The divider is the reference of a regulator whose load sense raises
+   vb_high with the upper base current. In the amplifier the sense is
+   40 ohm and the split is centred at the oP1dB current.
+:Run: bias block bench at nine corners; ``signoff sim signoff/jelpa.toml
+   psweep`` (row vce_imbalance).
+
+Levels not settled in the power sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The psweep post failed its settling test at tt, slow_hot and
+   slow_cold: the output power moved 0.053 to 0.075 dB between the halves of
+   levels 14 to 17.
+:Cause: Not heat (the same run with self-heating off failed the same way).
+   The supply nodes were still recovering from the current step of the
+   clamp: vcc_drv moved 2 to 4.5 mV and vcc_out 1.5 to 4.8 mV between the
+   halves at slow_cold, through the 0.5 nH supply feed against 2 to 4 pF of
+   damped decap.
+:Fix: 10 pF behind 5 ohm in every interstage and 20 pF behind 5 ohm in
+   match_out, and 10 pF behind 40 ohm on the node that feeds vb_high. A
+   10 pF decap on every bias output was tried too, but it slowed the bias
+   start-up past the 2 mV of row startup_settled (5.6 mV at tt), and the
+   sweep settles without it.
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner slow_cold`` with the
+   supply and bias nodes saved, then with the larger decaps (passes at tt,
+   slow_hot and slow_cold); ``signoff run signoff/jelpa.toml`` with the
+   bias decaps (startup_settled 5.6 mV at tt).
+
+Gain drooping from small signal on in the whole amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Integrated, the chain's gain falls slowly from the smallest levels
+   on, so the 1 dB point is reached 8 to 12 dB under the knee: at slow_cold
+   oP1dB is 2.9 dBm while Psat is 15.4 dBm. The stage ledger at the 1 dB
+   point shows every row some tenths of a dB under its small-signal gain
+   (slow_hot: D0 -0.24, D1 -0.30, D2 -0.33, D3 -0.13, stack -0.24 dB), and
+   the psweep post names D2 first in every run.
+:Cause: Not shown by a run yet. The likely cause is that the front
+   interstages are conjugate matches into their next emitters, and each
+   emitter's large-signal input resistance moves as its clamp lifts the
+   current, so the power each stage delivers falls with drive even far
+   below its own 1 dB point. Lowering D0 to D2 to 0.7 times
+   their density at tt left the droop as it was (D2 -0.36 against -0.38 dB),
+   so the density is not the lever there. The output stage alone, fed from
+   the 2 x 50 ohm source through an L-match, stayed within 1 dB up to 14 to
+   17 dBm (block bench).
+:Fix: None in this redesign. Each front emitter should be driven from a
+   source impedance of several times its input resistance, as the plan asks
+   of the stack emitters (design review, R17), at the cost of about 1 dB of
+   small-signal gain per interface. Rows op1db, compression_gap and
+   pae_op1db stand in signoff/pending with their best figures; these are
+   their third recorded attempt.
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner (stage
+   ledger in the post's log), and the same with the front densities lowered.
+
 Staircase against CW
 --------------------
 
 The psweep staircase holds each level for 0.5 ns, about a tenth of the
 npn13G2 thermal time constant, so its figures are staircase figures.
 ``make sweep-cw`` holds the psweep level just past the input 1 dB point at tt
-(-9.37 dBm available) for 30 ns. Its output power after 30 ns was 1.857 dBm
-against 1.808 dBm after 0.5 ns, a difference of 0.05 dB (schematic, tt).
+for 30 ns. On the first cut (-9.37 dBm available) its output power after
+30 ns was 1.857 dBm against 1.808 dBm after 0.5 ns, a difference of 0.05 dB
+(schematic, tt). The bench now holds the redesigned amplifier's level
+(-13.53 dBm available), and has not been run on it yet.
