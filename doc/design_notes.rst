@@ -409,23 +409,65 @@ Gain drooping from small signal on in the whole amplifier
    point shows every row some tenths of a dB under its small-signal gain
    (slow_hot: D0 -0.24, D1 -0.30, D2 -0.33, D3 -0.13, stack -0.24 dB), and
    the psweep post names D2 first in every run.
-:Cause: Not shown by a run yet. The likely cause is that the front
-   interstages are conjugate matches into their next emitters, and each
-   emitter's large-signal input resistance moves as its clamp lifts the
-   current, so the power each stage delivers falls with drive even far
-   below its own 1 dB point. Lowering D0 to D2 to 0.7 times
-   their density at tt left the droop as it was (D2 -0.36 against -0.38 dB),
-   so the density is not the lever there. The output stage alone, fed from
+:Cause: Not found yet. It is not the interstage matching: every row's
+   emitter resistance stays within a few percent up to the 1 dB point (D2
+   7.16 ohm at small signal and 7.41 ohm at oP1dB at tt). What falls is each
+   row's own collector-to-emitter terminal current ratio: at tt from small signal to oP1dB D0 2.11 to 2.07,
+   D1 2.09 to 2.01, D2 1.72 to 1.68, D3 1.60 to 1.53 and the stack 1.60 to
+   1.54, 0.2 to 0.4 dB each, while the DC current of each row rises with the
+   clamp. Lowering D0 to D2 to 0.7 times their density at tt left the droop
+   as it was (D2 -0.36 against -0.38 dB). The output stage alone, fed from
    the 2 x 50 ohm source through an L-match, stayed within 1 dB up to 14 to
-   17 dBm (block bench).
-:Fix: None in this redesign. Each front emitter should be driven from a
-   source impedance of several times its input resistance, as the plan asks
-   of the stack emitters (design review, R17), at the cost of about 1 dB of
-   small-signal gain per interface. Rows op1db, compression_gap and
-   pae_op1db stand in signoff/pending with their best figures; these are
-   their third recorded attempt.
-:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner (stage
-   ledger in the post's log), and the same with the front densities lowered.
+   17 dBm (block bench), so the droop of each row adds up only in the
+   five-row chain.
+:Fix: None in this redesign. The next step is to find what moves each
+   row's current ratio with drive (its collector network's circulating
+   current against the device's transit time as the clamp lifts the
+   current) on one stage in place, before any network changes. Rows op1db,
+   compression_gap and pae_op1db stand in signoff/pending with their best
+   figures; these are their third recorded attempt.
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner (the post
+   prints each row's ledger, current_ratio_ROW and r_in_ROW_ohm at small
+   signal and at oP1dB), and the same at tt with the front densities
+   lowered.
+
+Crossed corners
+---------------
+
+The locked corners move process, supply and temperature together. The
+shortest benches of the whole amplifier (quiescent, tone and sparam) were run
+once at four crossings that the specification's ranges allow, with
+``make crossed`` (sweeps/crossed.toml), outside sign-off. Figures are
+schematic. The bias and its start-up come from the quiescent bench, and the
+stability from sparam in both modes.
+
+=======================  =======  =====  ===  =====  ==========  ========  ========  ===========
+crossing                 process  vdd    vdrv temp   quiescent   tone      S21       least K,
+                                  (V)    (V)  (C)    power (mW)  gain (dB) (dB)      largest |D|
+=======================  =======  =====  ===  =====  ==========  ========  ========  ===========
+slow_cold_high           ss       2.6    1.55 -20    91.1        16.9      17.5      3499, 0.989
+fast_hot_low             ff       2.4    1.45 85     97.4        20.3      19.8      1638, 0.992
+hbt_slow_passives_fast   ss, hbt  2.4    1.45 85     98.2        9.18      9.66      7329, 0.992
+                         wcs,
+                         res/cap
+                         bcs
+hbt_fast_passives_slow   ff, hbt  2.6    1.55 -20    99.0        26.2      25.7      644, 0.989
+                         bcs,
+                         res/cap
+                         wcs
+=======================  =======  =====  ===  =====  ==========  ========  ========  ===========
+
+Every block kept working at every crossing. The stack's quiescent current
+was 13.7 mA at slow_cold_high, under the 15 mA of project row
+startup_current, for the same reason as at slow_cold (the density falls with
+temperature by design). The slow HBTs with fast passives at 85 C give the
+least gain, 9.18 dB of tone gain and 9.66 dB of S21, only just over the
+specification's 9 dB: the slow_hot corner of the limits file (10.0 and
+10.7 dB) is not the worst case for gain. This crossing is not a locked
+corner, so no row holds it, and the margin is listed in signoff/pending.
+These runs were made on the amplifier before its final bias decap change
+(the drivers' and stack's bias outputs back at 1 pF), which does not move
+small-signal figures.
 
 Staircase against CW
 --------------------
