@@ -1,5 +1,6 @@
 # JELPA make targets
 
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
@@ -30,14 +31,24 @@ sweep: setup
 	$(PYTHON) -m measure.table $(SIM).psweep/spec/psweep/tt/levels.csv
 
 # The check that CI runs
+# Each run's verdict is printed again after the pending list, so that the
+# output ends with it; a run that failed fails the target there.
 test: setup
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	  $(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	echo "== verdicts"; \
+	for config in $(CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Power sweep at all five corners
 sweep-full: setup
