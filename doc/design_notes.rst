@@ -404,11 +404,11 @@ Gain drooping from small signal on in the whole amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: Integrated, the chain's gain falls slowly from the smallest levels
-   on, so the 1 dB point is reached 8 to 12 dB under the knee: at slow_cold
-   oP1dB is 2.9 dBm while Psat is 15.4 dBm. The stage ledger at the 1 dB
+   on, so the 1 dB point is reached 5.6 to 12.6 dB under Psat: at slow_cold
+   oP1dB is 2.8 dBm while Psat is 15.4 dBm. The stage ledger at the 1 dB
    point shows every row some tenths of a dB under its small-signal gain
-   (slow_hot: D0 -0.24, D1 -0.30, D2 -0.33, D3 -0.13, stack -0.24 dB), and
-   the psweep post names D2 first in every run.
+   (slow_hot: D0 -0.24, D1 -0.31, D2 -0.35, D3 -0.13, stack -0.22 dB), and
+   the psweep post names D2 first in every run (-0.34 to -0.98 dB).
 :Cause: Not found yet. It is not the interstage matching: every row's
    emitter resistance stays within a few percent up to the 1 dB point (D2
    7.16 ohm at small signal and 7.41 ohm at oP1dB at tt). What falls is each
@@ -430,6 +430,21 @@ Gain drooping from small signal on in the whole amplifier
    prints each row's ledger, current_ratio_ROW and r_in_ROW_ohm at small
    signal and at oP1dB), and the same at tt with the front densities
    lowered.
+
+Planted mid-inductor fault not counted as caught
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the mid-node inductors ten times too large, the swing ratio
+   read 0.83 (tt), 0.58 (slow_hot), 0.72 (slow_cold) and 0.74 (fast_hot),
+   three corners out of its 0.8 to 1.25 window, but the faults check of
+   ``signoff run`` reported that no item of spec:swing_ratio went from pass
+   to fail.
+:Cause: The faulted sweep at fast_cold failed its settling test (the bias
+   supply's DC current moved 1.09% between the halves of level 18), and a
+   row with a failed run counts as an error, not as a catch.
+:Fix: None yet. The fault stands in signoff/pending.
+:Run: ``signoff run signoff/jelpa.toml`` (faults check, fault
+   mid_inductor_ten_times).
 
 Crossed corners
 ---------------

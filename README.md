@@ -3,65 +3,69 @@
 JELPA is a 135 GHz differential transmit power amplifier on IHP SG13G2, built
 from npn13G2 HBTs, whose output 1 dB compression point is meant to lie within
 1.5 dB of saturation. Every gain stage is common base and current-clamped: the
-base is held at a fixed voltage, so the stage's DC current rises with the
-drive. Three driver stages feed a two-HBT stacked common-base output stage.
+base is held at a fixed voltage and the emitter returns to ground through the
+DC resistance of an inductor, so the stage's DC current rises with the drive.
+Four driver stages (D0 to D3) feed a two-HBT stacked common-base output stage.
 The upper HBT's base is held by a cap_cmim (C_b) so that both devices share
-the collector swing, and the upper load is scaled by the stack's current gain
-alpha. Lumped matching networks carry inductors of Q = 15 at 135 GHz, and an
-HBT mirror bias with a follower per output sets every stage from one
-reference current.
+the collector swing. Lumped L-match networks carry inductors of Q = 15 at
+135 GHz, and an HBT mirror bias sets every stage from one reference current.
 
 ```
-          match_in   D1        match_mid   D2        match_mid   D3        match_mid   stack                 match_out
-inp/inn ── C, L ──── CB ────── L, C, L ─── CB ────── L, C, L ─── CB ────── L, C, L ─── lower CB, 2x nx10 ─── L, C ──── outp/outn
-100 ohm              2x nx1                2x nx4                2x nx8                upper, 2x nx10, C_b   mid L      100 ohm
-                     1.3 mA                5.2 mA                8.5 mA                13.5 mA
-                     vb_drv1               vb_drv2               vb_drv3               vb_low, vb_high
-bias: iref ── master HBT ── PMOS copies ── reference HBT, follower and 100 uA sink per output; divider for vb_high
+          match_in   D0         mid0      D1         mid1      D2         mid2      D3        mid3      stack                    match_out
+inp/inn ── C, L ──── CB ─────── L-match ─ CB ─────── L-match ─ CB ─────── L-match ─ CB ────── L-match ─ lower CB, upper CB ─────── L, C ──── outp/outn
+100 ohm              4 e, tied            10 e, tied           20 e, tied           40 e                30 e each, C_b 44 fF       100 ohm
+                     vb_drv0              vb_drv1              vb_drv2              vb_drv3             vb_low, vb_high
+bias: iref ── Widlar copy ── PMOS mirror ── reference HBT, follower and 100 uA sink per output; vb_high from a regulated divider of share 0.5
 ```
 
-Devices are per side (two npn13G2 of the given nx in parallel), and currents
-are quiescent per side at tt, read at the chokes in the first level of the
-power sweep.
+Emitter counts are per side ("tied": the p and n bases meet on the axis
+through a 0.2 pH strap). The drivers run at a fixed density (D0 0.5, D1 0.35,
+D2 0.30 mA per emitter), and D3 and the stack at a density that rises with
+temperature (stack 0.21 mA per emitter at -20 C, 0.25 at 27 C, 0.30 at
+85 C), because the clamp of the output stage stays flat only then
+(doc/design_notes.rst, Quiescent densities).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated
-by `signoff run signoff/jelpa.toml`, the run that CI makes (`make test`), at
-each of the five corners of the limits file. Rows marked project are the
-project's own; stretch rows are printed and gate nothing. The verdict of that
-run is SIGNOFF OPEN: every row that is not met stands in signoff/pending with
-its reason.
+Every figure below comes from the schematic (no layout is drawn yet),
+simulated by `signoff run signoff/jelpa.toml` in the run that CI makes
+(`make test`), at each of the five corners of the limits file. Rows marked
+project are the project's own; stretch rows are printed and gate nothing.
+Open rows stand in signoff/pending with their reasons, and the verdict of the
+run follows them at the end of its output.
 
 | row (unit) | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical (dB) | at least 9 | 13.0 |  |  |  |  | met |
-| function (dB) | at least 9 | 13.0 | 2.584 | 8.715 | 10.93 | 14.39 | open |
-| gain (dB) | at least 9 | 13.31 | 3.657 | 9.821 | 9.983 | 13.14 | open |
-| gain_mismatch (dB) | at least 9 (10 samples) | 12.72 (worst) |  |  |  |  | met |
-| stability_k | at least 1 | 44.09 | 137.4 | 61.16 | 37.93 | 15.62 | met |
-| stability_delta | at most 1 | 0.9999 | 0.9999 | 0.9999 | 1.0 | 1.0 | met |
-| quiet (mV) | at most 1 | 0.02961 | 0.01912 | 0.02569 | 0.03284 | 0.04481 | met |
-| op1db (dBm) | at least 10 | 3.227 | -2.351 | 0.9095 | 3.42 | 4.364 | open |
-| compression_gap (dB) | at most 1.5 | 4.136 | 4.232 | 3.814 | 4.242 | 3.623 | open |
-| pae_op1db (%) | at least 5 | 1.583 | 0.1489 | 0.8646 | 1.55 | 2.053 | open |
-| backoff_current | at most 0.85 | 0.8968 | 0.9578 | 0.9394 | 0.8718 | 0.8925 | open |
-| swing_ratio | 0.8 to 1.25 | 1.024 | 0.863 | 0.9788 | 1.059 | 1.129 | met |
-| quiescent_power (mW) | at most 130 | 117.203 |  |  |  |  | met |
-| model_agreement | at most 0.5 |  |  |  |  |  | no model yet |
-| op1db_stretch (dBm) | stretch, at least 12 | 3.227 | -2.351 | 0.9095 | 3.42 | 4.364 | printed |
-| compression_gap_stretch (dB) | stretch, at most 0.8 | 4.136 | 4.232 | 3.814 | 4.242 | 3.623 | printed |
-| peak_current_per_emitter (mA) | project, at most 2.25 | 4.255 | 4.374 | 4.119 | 4.607 | 3.936 | open |
-| peak_vce (V) | project, at most 2.0 | 2.035 | 2.088 | 1.984 | 2.297 | 2.16 | open |
-| vce_imbalance (V) | project, at most 0.03 | 0.01468 | 0.006437 | 0.02274 | 0.04815 | 0.0005898 | open |
-| startup_current (mA) | project, at least 15 | 26.6586 | 26.4492 | 26.8985 | 25.4036 | 26.606 | met |
-| startup_settled (mV) | project, at most 2 | 0.1238 | 0.5322 | 0.1485 | 0.3317 | 0.2885 | met |
-| bias_drift (mV) | project, at most 20 | 2.914 | 3.28 | 2.757 | 0.2803 | 1.547 | met |
-| stability_k_leads_doubled | project, at least 1 | -0.7904 | 35.64 | 3.916 | -2.958 | -3.618 | open |
-| stability_delta_leads_doubled | project, at most 1 | 0.9999 | 0.9999 | 0.9999 | 1.0 | 1.405 | open |
-| alpha_derived | stretch, printed | 0.9256 | 0.9116 | 0.9122 | 0.9395 | 0.9399 | printed |
-| alpha_simulated | stretch, printed | 0.9664 | 0.9383 | 0.9483 | 0.9607 | 0.9685 | printed |
-| alpha_simulated_op1db | stretch, printed | 0.9664 | 0.9383 | 0.9483 | 0.9611 | 0.9686 | printed |
+| function_typical (dB) | at least 9 | 20.2 |  |  |  |  | met |
+| function (dB) | at least 9 | 20.2 | 10.0 | 16.3 | 20.6 | 23.1 | met |
+| gain (dB) | at least 9 | 20.2 | 10.7 | 16.9 | 20.0 | 22.4 | met |
+| gain_mismatch (dB) | at least 9 | 17.3 (least of 10) |  |  |  |  | met |
+| stability_k | at least 1 | 2365 | 5079 | 3686 | 1525 | 706.5 | met |
+| stability_delta | at most 1 | 0.991 | 0.989 | 0.989 | 0.992 | 0.992 | met |
+| quiet (mV) | at most 1 | 0.0138 | 0.0088 | 0.0112 | 0.0172 | 0.0225 | met |
+| op1db (dBm) | at least 10 | 6.81 | 1.67 | 2.81 | 12.1 | 11.8 | open |
+| compression_gap (dB) | at most 1.5 | 10.0 | 9.92 | 12.6 | 5.59 | 5.9 | open |
+| pae_op1db (%) | at least 5 | 3.39 | 1.02 | 1.74 | 7 | 7.38 | open |
+| backoff_current | at most 0.85 | 0.412 | 0.565 | 0.472 | 0.393 | 0.338 | met |
+| swing_ratio | at least 0.8, at most 1.25 | 0.986 | 0.817 | 0.95 | 0.99 | 1.04 | met |
+| quiescent_power (mW) | at most 130 | 101.3 |  |  |  |  | met |
+| model_agreement (dB) | at most 0.5 |  |  |  |  |  | not built |
+| op1db_stretch (dBm) | stretch, at least 12 | 6.81 | 1.67 | 2.81 | 12.1 | 11.8 | printed |
+| compression_gap_stretch (dB) | stretch, at most 0.8 | 10.0 | 9.92 | 12.6 | 5.59 | 5.9 | printed |
+| peak_current_per_emitter (mA) | project, at most 2.25 | 6.78 | 5.62 | 6.07 | 6.77 | 6.33 | open |
+| peak_vce (V) | project, at most 2 | 2.35 | 1.94 | 2.21 | 2.77 | 2.98 | open |
+| vce_imbalance (V) | project, at most 0.03 | 0.0154 | 0.00234 | 0.0104 | 0.00617 | 0.00342 | met |
+| quiet_internal (mV) | project, at most 1 | 0.106 | 0.0684 | 0.0908 | 0.129 | 0.164 | met |
+| startup_current (mA) | project, at least 15 | 15.8 | 18.6 | 13.3 | 18.8 | 13.4 | open |
+| startup_settled (mV) | project, at most 2 | 1.08 | 1.07 | 1.09 | 1.27 | 1 | met |
+| bias_drift (mV) | project, at most 20 | 13.6 | 15.4 | 14.4 | 2.88 | 1.81 | met |
+| stability_k_leads_doubled | project, at least 1 | 658.6 | 1183 | 846.4 | 521.5 | 335.0 | met |
+| stability_delta_leads_doubled | project, at most 1 | 0.991 | 0.989 | 0.989 | 0.992 | 0.992 | met |
+| alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.921 | 0.949 | 0.95 | printed |
+| alpha_simulated | stretch, at least 0.85 | 0.772 | 0.707 | 0.736 | 0.787 | 0.805 | printed |
+| alpha_simulated_op1db | stretch, at least 0.85 | 0.779 | 0.711 | 0.742 | 0.798 | 0.819 | printed |
+| inductor_q | project, at least 14.9, at most 15.1 | 15.0 |  |  |  |  | met |
+| inductor_rdc (mohm) | project, at most 10 | 8 |  |  |  |  | met |
 
 | corner | process | vdd (output stage) | vdrv (drivers) | temperature |
 |---|---|---|---|---|
@@ -71,59 +75,99 @@ its reason.
 | fast_hot | ff, bcs | 2.6 V | 1.55 V | 85 C |
 | fast_cold | ff, bcs | 2.6 V | 1.55 V | -20 C |
 
-The amplifier works at tt: 13.3 dB of small-signal gain, 3.2 dBm oP1dB and
-117 mW of quiescent power. It is a first cut and misses most of its
-large-signal rows, for reasons given in doc/design_notes.rst. The simulated
-alpha does not move between small signal and oP1dB because the driver chain
-compresses first, so the stack is still lightly driven at the amplifier's
-1 dB point.
+The amplifier has gain to spare at every corner (10.7 dB of S21 at slow_hot,
+the worst locked corner, 101 mW of quiescent power at tt) and is stable inside and out: every interstage
+node rings down after a kick with every lead at twice its estimate. It misses
+its large-signal rows. The gain of every stage droops a few tenths of a dB
+from small signal on, so the 1 dB point lies 5.6 to 12.6 dB under saturation,
+and only the fast corners reach 10 dBm (12.1 and 11.8 dBm). The post names
+D2 as the first stage to compress in every run.
+doc/design_notes.rst gives the stage ledger, the interface tables and the
+cause as far as it is known. The peak-current and peak-Vce rows are the
+project's own through Psat; the clamped stack passes them at its knee
+whatever its load line (design review, R23).
+
+Two planted faults stand in tests/faults/. An interstage capacitor entered
+in pF instead of fF is caught by row gain. The mid-node inductor ten times
+too large moves the swing ratio out of its window at three corners, but its
+sweep at fast_cold fails its own settling test, so `signoff run` does not
+count it as caught, and it stands in signoff/pending.
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
 The plot comes from `make plots` (schematic, tt), which runs the main job and
 draws its level table.
 
-The whole CI run (`.ci/run` in a fresh clone) took 12 to 14 minutes on
-8 cores over its last runs (841 s in the last), about 60 CPU-minutes of
-simulation, and prints its own total time. A run
-pinned to two cores has not been made.
+## How the power sweep is measured
 
+The power sweep (bench psweep) is a staircase of 20 input levels at 135 GHz,
+from -40 to +10 dBm available, each held 0.5 ns and read by DFT over its last
+10 periods. Pin is the power delivered into the input port and Pout the power
+in the 100 ohm differential load. oP1dB is the output power where the gain
+has fallen 1 dB below the gain of the first level, interpolated between
+levels. Psat is the highest output power of the sweep, and the sweep fails
+unless its last level rises less than 0.1 dB per dB of drive, so Psat is
+never read on a curve that still rises. A level fails when its output power
+moves more than 0.05 dB, or a DC current more than 1%, between the two halves
+of its window. The thermal network of npn13G2 (about 5 ns) does not settle
+within a level, so these are staircase figures. Every device row's power,
+DC current and peak current come from 10 mohm straps at its emitter and
+collector, and the post reads each row's emitter count from the netlist that
+was simulated. The post also prints each row's gain at small signal, at
+oP1dB and at Psat (its stage ledger) and names the row that compresses first.
+
+## CI time
+
+The last whole CI run (`.ci/run` in a fresh clone with the specification's
+files beside it, 8 cores) took about 39 minutes: about 31 minutes of
+sign-off simulation and 7 minutes of planted faults. The overdrive bench
+(30 ns of drive) is the longest single simulation, up to about 30 minutes at
+fast_cold. CI prints its own total when it passes. A run pinned to two cores
+has not been made.
 
 ## Quick start
 
-You need the machine's `signoff` command (the project's sign-off tool), ngspice
-45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pip.
-Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN
-means that everything that failed stands in signoff/pending.
+You need the machine's `signoff` command (the project's sign-off tool, which
+the project never edits or wraps), ngspice 45 with the IHP SG13G2 kit under
+`$PDK_ROOT`, GNU make and Python 3 with its venv module. Only a last line of
+SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every
+check that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sweep` | installs the Python packages and runs the main job, the power sweep at tt, printed as a table of Pin, Pout, gain, PAE and DC currents |
-| `make test` | installs the Python packages, runs the measurement tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make sweep` | builds the project's Python environment (build/venv, pinned in requirements.txt) and runs the main job, the power sweep at tt, printed as a table of Pin, Pout, gain, PAE and the DC current of every device row |
+| `make test` | runs the measurement tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`make sweep` runs `signoff sim`, which checks every row that the bench
+feeds and exits non-zero when one is missed. The target goes on to print the
+table because a missed row still leaves a complete sweep; a sweep that
+failed leaves no table, and then the target fails.
 
 Other targets:
 
 | target | what it does |
 |---|---|
 | `make sweep-full` | the power sweep at all five corners |
-| `make stability-sweep` | sparam with the lead and ground-return inductances at zero, at the estimate and at twice the estimate (tt) |
-| `make mag` | one-stage MAG and U of a driver stage and the stack at tt and slow_hot |
-| `make sweep-cw` | the oP1dB level held for 30 ns, against the staircase |
+| `make stability-sweep` | sparam with the lead and ground-return inductances at zero, at the estimate and at twice the estimate (tt); fails when a run prints no K |
+| `make crossed` | quiescent, tone and sparam at the four crossed corners of sweeps/crossed.toml |
+| `make mag` | one-stage MAG and U of a driver side and a stack side at tt and slow_hot |
+| `make sweep-cw` | the staircase's 1 dB level held for 30 ns |
 | `make plots` | the main job, then doc/psweep_tt.png from its level table |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`.
+CI runs `.ci/run`, which checks for ngspice 45, the kit and `signoff`,
+installs what is missing, and calls `make test`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: bias, driver, stack, match_in, match_mid, match_out, inductor, and pa, the whole amplifier with its estimated lead and ground-return inductances |
+| cells/ | one block a file, hand-written SPICE: bias, driver (per-side base decaps, D3), driver_tied (tied bases, D0 to D2), stack, match_in, match_mid, match_out, inductor, and pa, the whole amplifier with its estimated lead and ground-return inductances |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the measurement code (numpy, scikit-rf) that turns the decks' records into figures |
-| tests/ | pytest tests of the measurement code; tests/cases/ holds the inputs they write |
+| tests/ | pytest tests of the measurement code; tests/cases/ holds the inputs they write, tests/faults/ the planted faults |
 | signoff/ | jelpa.toml (the sign-off configuration), jelpa.limits.toml (the specification's limits, an exact copy) and pending |
-| sweeps/ | benches of the make targets that are not part of the sign-off |
+| sweeps/ | configurations of the make targets outside sign-off |
 | doc/ | the design review, the design notes and the plot |
 
 The stack and bias layouts, the SystemVerilog model, the datasheet and the
-planted faults are not built yet and stand in signoff/pending.
+layout fault are not built yet and stand in signoff/pending.
