@@ -119,8 +119,8 @@ oP1dB and at Psat (its stage ledger) and names the row that compresses first.
 ## CI time
 
 The last whole CI run (`.ci/run` in a fresh clone with the specification's
-files beside it, 8 cores) took about 39 minutes: about 31 minutes of
-sign-off simulation and 7 minutes of planted faults. The overdrive bench
+files beside it, 8 cores) took 2,295 s, of which 2,247 s were sign-off
+simulation and checks, planted faults included, and ended SIGNOFF OPEN. The overdrive bench
 (30 ns of drive) is the longest single simulation, up to about 30 minutes at
 fast_cold. CI prints its own total when it passes. A run pinned to two cores
 has not been made.
