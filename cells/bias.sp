@@ -1,9 +1,9 @@
 * Bias cell
 .subckt bias iref vcc gnd vb_drv0 vb_drv1 vb_drv2 vb_drv3 vb_low vb_high
-+ rwidlar=540 r_drv0=288 r_drv1=422 r_drv2=470 r_drv3=531 r_low=249 units_flat=2
++ rwidlar=540 r_drv0=1152 r_drv1=206 r_drv2=183 r_drv3=531 r_low=249 units_flat=2
 + rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=15.1k rb_low=10.2k
-+ rdiv=4.4k rsense=40 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=6 rzero=1k cmiller=1p cstart=0.5p
-+ ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cwire=2f
++ rdiv=4.4k rsense=40 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=1k cmiller=1p cstart=0.5p
++ ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cdec_vcc=10p rdamp_vcc=5 cwire=2f
 
 * Each output sits at the Vbe of its reference HBT plus the drop of the
 * reference resistor, and that drop is a PMOS copy of the Widlar current. With
@@ -27,8 +27,11 @@ xrw ew gnd gnd rppd w=2e-6 l={(rwidlar-35)/129.6*1e-6} b=0
 xcs pg gnd cap_cmim w={sqrt(cstart/1.5e-3)} l={sqrt(cstart/1.5e-3)}
 xmp pg pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=6 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
-* D0 reference, 12 units for 0.5 mA per emitter
-xm0 x0 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=12 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* D0 reference, 3 units for 0.15 mA per emitter
+* D0 runs class AB at a low density: its clamp lifts its current with the
+* drive, so its gain rises toward Psat and makes up the droop of the rows
+* after it.
+xm0 x0 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=3 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xqr0 x0 br0 er0 gnd npn13G2 nx=1
 xrb0 vb_drv0 br0 gnd rppd w=0.5e-6 l={(rb_drv0-140)/514*1e-6} b=0
 xrr0 er0 gnd gnd rppd w=2e-6 l={(r_drv0-35)/129.6*1e-6} b=0
@@ -38,22 +41,26 @@ xcc0 x0 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
 xcd0 vb_drv0 d0 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrd0 d0 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* D1 reference, 8 units for 0.35 mA per emitter
-xm1 x1 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=8 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* D1 reference, 16 units for 0.6 mA per emitter at tt
+* D1 and D2 run class A with room for the swing that the amplifier's Psat
+* asks of them, so that neither droops before the stack saturates. Their
+* reference resistors are rsil, like D3's, so their density rises with
+* temperature, where their fT falls.
+xm1 x1 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=16 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xqr1 x1 br1 er1 gnd npn13G2 nx=1
 xrb1 vb_drv1 br1 gnd rppd w=0.5e-6 l={(rb_drv1-140)/514*1e-6} b=0
-xrr1 er1 gnd gnd rppd w=2e-6 l={(r_drv1-35)/129.6*1e-6} b=0
+xrr1 er1 gnd gnd rsil w=1e-6 l={(r_drv1-9)/7*1e-6} b=0
 xqf1 vcc x1 vb_drv1 gnd npn13G2 nx=1
 xqs1 vb_drv1 vbm gnd gnd npn13G2 nx=1
 xcc1 x1 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
 xcd1 vb_drv1 d1 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrd1 d1 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* D2 reference, 7 units for 0.3 mA per emitter
-xm2 x2 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=7 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* D2 reference, 18 units for 0.6 mA per emitter at tt
+xm2 x2 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=18 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xqr2 x2 br2 er2 gnd npn13G2 nx=1
 xrb2 vb_drv2 br2 gnd rppd w=0.5e-6 l={(rb_drv2-140)/514*1e-6} b=0
-xrr2 er2 gnd gnd rppd w=2e-6 l={(r_drv2-35)/129.6*1e-6} b=0
+xrr2 er2 gnd gnd rsil w=1e-6 l={(r_drv2-9)/7*1e-6} b=0
 xqf2 vcc x2 vb_drv2 gnd npn13G2 nx=1
 xqs2 vb_drv2 vbm gnd gnd npn13G2 nx=1
 xcc2 x2 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
@@ -97,7 +104,11 @@ xqda s1 s1 s2 gnd npn13G2 nx=1
 xqdb s2 s2 gnd gnd npn13G2 nx=1
 
 * level shifters
-xqa vcc ref ae gnd npn13G2 nx={nx_offset}
+* qa holds nx_offset x m_offset emitters against one in qb, so vb_high sits
+* VT ln 27 (86 mV at 27 C) above ref. That centres the stack's split at its
+* oP1dB current, where the upper Vbe has risen about 70 mV and the upper base
+* feeds drop 40 mV more than at rest (row vce_imbalance).
+xqa vcc ref ae gnd npn13G2 nx={nx_offset} m={m_offset}
 xqsa ae vbm gnd gnd npn13G2 nx=1
 xqb vcc vb_high be gnd npn13G2 nx=1
 xqsb be vbm gnd gnd npn13G2 nx=1
@@ -139,6 +150,14 @@ xcm g cz cap_cmim w={sqrt(cmiller/1.5e-3)} l={sqrt(cmiller/1.5e-3)}
 xrz cz h gnd rppd w=1e-6 l={(rzero-70)/260*1e-6} b=0
 xch h dh cap_cmim w={sqrt(cdec_high/1.5e-3)} l={sqrt(cdec_high/1.5e-3)}
 xrdh dh gnd gnd rppd w=2e-6 l={(rdamp_high-35)/129.6*1e-6} b=0
+
+* supply decap
+* The bias draws the stages' base currents, which step with every level of
+* the drive. Without a decap its supply node rang near 10 GHz with the 0.5 nH
+* supply feed for the whole of a 0.5 ns level at fast_cold. 10 pF behind
+* 5 ohm damps that resonance, as in every interstage.
+xcvcc vcc dvcc cap_cmim w={sqrt(cdec_vcc/1.5e-3)} l={sqrt(cdec_vcc/1.5e-3)}
+xrvcc dvcc gnd gnd rsil w=10e-6 l={(rdamp_vcc-0.9)/7*10e-6} b=0
 
 * wire loads
 cw00 iref gnd {cwire}

@@ -9,22 +9,28 @@
 .param return={max(leadscale*3p, 0.01p)}
 
 * bias
-xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias r_drv3=449 r_low=210 rb_drv3=4.53k rb_low=3.06k
+* r_drv3 sets D3 at about 0.27 mA per emitter at tt, 1.3 times the bias
+* cell's own value, for 0.7 dB more gain at slow_hot.
+xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias r_drv3=546 r_low=210
++ rb_drv3=4.53k rb_low=3.06k
 
 * input match and D0
-xmin inp inn e0p e0n ground0 match_in cser=1p lshunt=300p cshunt=15f
+* Every driver's emitter returns to ground through 44 to 56 pH (0.35 to 0.45
+* ohm), so that the metal does not hold its clamp back from lifting the DC
+* current with the drive.
+xmin inp inn e0p e0n ground0 match_in cser=1p lshunt=56p cshunt=15f
 xd0 e0p e0n c0p c0n vb0 ground0 plate0p plate0n driver_tied devices=2 nx=2 lstrap=0.2p ctie=1p rtie=40
 + rfeed=200
 
 * D1
-xmid0 c0p c0n e1p e1n vcc_drv ground1 match_mid rdrop=30 lchoke=300p cshunt=3f cblock=1p lseries=78p
-+ lshunt=150p
+xmid0 c0p c0n e1p e1n vcc_drv ground1 match_mid rdrop=20 lchoke=300p cshunt=3f cblock=1p lseries=78p
++ lshunt=47p
 xd1 e1p e1n c1p c1n vb1 ground1 plate1p plate1n driver_tied devices=1 nx=10 lstrap=0.2p ctie=1p rtie=40
 + rfeed=200
 
 * D2
-xmid1 c1p c1n e2p e2n vcc_drv ground2 match_mid rdrop=26 lchoke=300p cshunt=7f cblock=1p lseries=39.4p
-+ lshunt=120p
+xmid1 c1p c1n e2p e2n vcc_drv ground2 match_mid rdrop=16 lchoke=300p cshunt=7f cblock=1p lseries=39.4p
++ lshunt=44p
 xd2 e2p e2n c2p c2n vb2 ground2 plate2p plate2n driver_tied devices=2 nx=10 lstrap=0.2p ctie=1p rtie=40
 + rfeed=200
 

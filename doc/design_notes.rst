@@ -22,24 +22,31 @@ fixed 0.30 mA per emitter the output stage alone compressed softly at
 slow_cold (gap 2.79 dB, block bench), and with the stack's density scaled
 with absolute temperature the gap fell to 0.28 to 0.82 dB at every corner
 (block bench). The stack and D3 therefore run at densities that rise with
-temperature:
+temperature. The table gives every row's density at rest in place (first
+level of ``signoff sim signoff/jelpa.toml psweep``; the fast_cold run of the
+same design did not settle, see "Bias supply ringing within a level").
 
-==========  ===================================  ==============================
-corner      stack, mA per emitter (aim)          D3, mA per emitter (aim)
-==========  ===================================  ==============================
-slow_cold   0.212                                0.176
-tt          0.251                                0.209
-slow_hot    0.30 to 0.33                         0.25 to 0.275
-fast_cold   0.265                                0.221
-fast_hot    0.30 to 0.33                         0.25 to 0.275
-==========  ===================================  ==============================
+==========  ==========  ==========  ==========  ==========  ==========
+corner      stack       D3          D2          D1          D0
+            mA/emitter  mA/emitter  mA/emitter  mA/emitter  mA/emitter
+==========  ==========  ==========  ==========  ==========  ==========
+slow_cold   0.210       0.188       0.446       0.436       0.147
+tt          0.250       0.230       0.565       0.556       0.155
+slow_hot    0.295       0.287       0.675       0.661       0.154
+fast_hot    0.298       0.283       0.723       0.718       0.164
+==========  ==========  ==========  ==========  ==========  ==========
 
 The bias cell makes the slope with an rsil reference resistor (tc1 of
-3.1e-3 per K against 1.7e-4 for rppd) in the D3 and stack references, so the
+3.1e-3 per K against 1.7e-4 for rppd) in the D1, D2, D3 and stack references, so the
 reference drop grows faster than kT/q. It cannot give the fast process at
--20 C its extra 25%, because every reference tracks the HBT corner. The
-drivers D0 to D2 keep the constant densities of the plan (0.5, 0.35 and
-0.30 mA per emitter).
+-20 C its extra 25%, because every reference tracks the HBT corner.
+
+D1 and D2 run class A at about 0.56 mA per emitter at tt (5.6 and 11.3 mA a
+side), with rsil references too, so that they keep room for the swing that
+the stack's saturation asks of them. D0 runs class AB at about 0.15 mA per
+emitter (0.62 mA a side): its gain rises toward Psat and makes up the
+droop of the rows after it (see "Drivers in class A drooping before the
+stack").
 
 Interfaces
 ----------
@@ -47,28 +54,42 @@ Interfaces
 Each interstage is a lowpass L-match (shunt capacitance at the driving
 collector, mostly the device's own, a 1 pF DC block and a series inductor
 toward the next emitter, a shunt inductor at that emitter as its DC return)
-designed between the two impedances below. Impedances are per side at
-135 GHz. The load line is the collector's load with the device's own output
-capacitance taken back out, so a real value means a matched collector.
-"At drive" is the level where D2 delivers 9.2 dBm into D3 for the front
-interfaces, and the output stage's oP1dB for the last one. All come from
-block benches.
+designed between the two impedances below. The table gives them in place,
+per side at 135 GHz, as the psweep post reads them from the terminal straps
+of the p side: the next emitter's resistance with its base network
+(r_in_ROW_ohm) and the load line that the driving collector sees, the
+parallel resistance of its network with the device's own capacitance taken
+back out (load_line_ROW_ohm), at small signal and at the amplifier's oP1dB.
+The load lines the plan asks for (R18, R24) are 240, 110, 55 and 30 ohm for
+D0 to D3. Figures are schematic, from ``signoff sim signoff/jelpa.toml psweep``
+at tt and slow_hot on the final circuits.
 
-=========  ==========  =====================  =====================  ==========  =======================
-corner     interface   next emitter,          next emitter,          load line   load line seen,
-                       quiescent (ohm)        at drive (ohm)         needed      quiescent / at drive
-=========  ==========  =====================  =====================  ==========  =======================
-tt         pads, D0    23.9+10.2j             26.1+7.0j              50 source   S11 -10.6 dB
-tt         D0, D1      12.7+5.2j              13.6+3.2j              240         297 / 270 ohm
-tt         D1, D2      6.9+2.1j               7.2+1.0j               110         138 / 126 ohm
-tt         D2, D3      6.1+2.8j               5.9+2.2j               55          59 / 56 ohm
-tt         D3, stack   5.41+0.88j             5.03-0.02j             30          28.6 / 25.2 ohm
-slow_hot   pads, D0    34.6+11.3j             40.1+2.0j              50 source   S11 -15.3 dB
-slow_hot   D0, D1      18.1+4.6j              18.9+1.3j              240         241 / 215 ohm
-slow_hot   D1, D2      9.6+1.8j               9.9+0.5j               110         114 / 104 ohm
-slow_hot   D2, D3      7.9+3.0j               7.6+2.5j               55          54 / 52 ohm
-slow_hot   D3, stack   6.12+0.99j             5.86+0.19j             30          29.2 / 26.3 ohm
-=========  ==========  =====================  =====================  ==========  =======================
+=========  ==========  =====================  =====================
+corner     interface   next emitter (ohm),    load line seen (ohm),
+                       small signal / oP1dB   small signal / oP1dB
+=========  ==========  =====================  =====================
+tt         pads, D0    47.7 / 36.7            50 source
+tt         D0, D1      8.77 / 10.3            424 / 389
+tt         D1, D2      4.40 / 5.09            193 / 170
+tt         D2, D3      4.90 / 4.54            51.8 / 50.6
+tt         D3, stack   5.52 / 4.92            28.4 / 25.2
+tt         stack, up   30.6 / 28.1            31.5 / 29.4
+tt         up, pads    50 load                81.6 / 81.7
+slow_hot   pads, D0    60.1 / 46.8            50 source
+slow_hot   D0, D1      14.3 / 15.9            368 / 337
+slow_hot   D1, D2      5.98 / 6.83            175 / 156
+slow_hot   D2, D3      5.59 / 5.40            48.2 / 46.0
+slow_hot   D3, stack   6.49 / 6.16            28.1 / 25.6
+slow_hot   stack, up   23.9 / 23.1            28.9 / 27.0
+slow_hot   up, pads    50 load                75.9 / 75.8
+=========  ==========  =====================  =====================
+
+D0's load line stays high on purpose: D0 is the class-AB stage, and its gain
+is the amplifier's margin at slow_hot. D1 sees 156 to 193 ohm against the
+110 ohm of the plan, and D2 is the row that compresses most at oP1dB; a
+retune of D1's interstage toward 110 ohm (series inductor 28 or 32 pH with
+14 or 19 fF of shunt capacitance), tried with D0 at 5 bias units, widened
+the gap by 0.3 to 0.5 dB at tt and slow_hot and was not kept.
 
 The source seen from the stack emitters is 4.78-5.60j ohm at tt and
 4.46-3.36j ohm at slow_hot, only one times their input resistance, not the
@@ -420,16 +441,110 @@ Gain drooping from small signal on in the whole amplifier
    the 2 x 50 ohm source through an L-match, stayed within 1 dB up to 14 to
    17 dBm (block bench), so the droop of each row adds up only in the
    five-row chain.
-:Fix: None in this redesign. The next step is to find what moves each
-   row's current ratio with drive (its collector network's circulating
-   current against the device's transit time as the clamp lifts the
-   current) on one stage in place, before any network changes. Rows op1db,
-   compression_gap and pae_op1db stand in signoff/pending with their best
-   figures; these are their third recorded attempt.
+:Fix: None in that step; the cause is found in the next entry. This was
+   the third recorded attempt at rows op1db, compression_gap and pae_op1db.
 :Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner (the post
    prints each row's ledger, current_ratio_ROW and r_in_ROW_ohm at small
    signal and at oP1dB), and the same at tt with the front densities
    lowered.
+
+Drivers in class A drooping before the stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The droop of the entry above, found row by row. In the psweep
+   record at tt the clamped rows (D3 and the stack) kept their power gain
+   within 0.1 to 0.2 dB up to 14 dBm out while their DC current rose 2.5
+   and 3.8 times; D0, D1 and D2 lost 0.64, 0.94 and 0.84 dB by then while
+   their DC current rose only 1.5 to 2.2 times, and their input resistance
+   rose where D3's and the stack's fell.
+:Cause: D1 and D2 ran near class A at 0.32 and 0.26 mA per emitter, so the
+   swing that the stack's saturation asks of them took their emitter current
+   to a modulation index of one and past it well before Psat. Their clamp
+   could not lift their current in time: the emitter returns (120 to 300 pH,
+   1 to 2.4 ohm of metal) and the HBT's own emitter resistance (28.5 ohm per
+   emitter) held the rectified DC back. Ruled out on variants of the tt
+   record: the driver supply at 1.8 V, the base feeds at 20 ohm, the tied
+   bases' common leg at 1 to 40 ohm (none moved a row's droop by more than
+   0.05 dB), and a common-mode trap at 270 GHz on the driver emitters (0.2 dB
+   worse than the same returns without it).
+:Fix: D1 and D2 run class A at about 0.56 mA per emitter at tt (16 and 18
+   bias units, see the next entry), with rsil references so that their density rises with
+   temperature as their fT falls, and dropping resistors of 20 and 16 ohm
+   for the swing. Every driver's emitter returns to ground through 44 to
+   56 pH (0.35 to 0.45 ohm). D0 runs class AB at about 0.15 mA per emitter
+   (3 units): its clamp lifts its current with the drive, so its gain rises
+   by 1 to 1.5 dB toward Psat and makes up the droop of the rows after it.
+   The stack's split was recentred for the higher oP1dB current (see
+   "Stack split moved by the oP1dB current"). This is the fourth recorded
+   attempt at rows op1db, compression_gap and pae_op1db: the first two now
+   meet at every corner, and pae_op1db at every corner but slow_hot
+   (4.79%).
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` and copies of
+   its deck with one change each (the variants above, the driver densities
+   1.5 and 2.1 times, D0 at 5, 4 and 3 bias units); then
+   the same bench at every corner for each step. Figures are in the table
+   below and in the README.
+
+Gain under 9 dB at slow HBTs with fast passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: After D0 moved to class AB, the crossing hbt_slow_passives_fast
+   gave 8.27 dB of S21 and 7.93 dB of tone gain, under the specification's
+   9 dB (it gave 9.66 and 9.18 dB before).
+:Cause: At 0.15 mA per emitter D0's fT is low, and at slow HBTs and 85 C
+   D0 gives only 0.5 dB at small signal (1.9 dB at tt).
+:Fix: D3 at 1.3 times its former density (r_drv3 546 ohm, +0.66 dB at the
+   crossing) and D1, D2 at 16 and 18 bias units (+0.44 dB): 9.37 dB of S21
+   at the crossing, quiescent power 124 mW at tt. A retune of mid0 that
+   raised D0's load line (series inductor 100 pH, 2 fF) gave 0.45 dB more
+   at the crossing but widened the gap at slow_hot and slow_cold to 1.54
+   and 1.64 dB, so it was not kept.
+:Run: ``signoff sim sweeps/crossed.toml sparam --corner
+   hbt_slow_passives_fast`` and ``tone`` on each variant, mid0 with series
+   inductors of 90 to 125 pH and chokes of 200 to 400 pH;
+   ``signoff sim signoff/jelpa.toml psweep`` at every corner;
+   ``signoff sim signoff/jelpa.toml quiescent --corner tt``.
+
+Bias supply ringing within a level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With D3 at its higher density the psweep at fast_cold failed its
+   settling test: the bias supply current moved 1.44% between the halves of
+   level 17. The planted mid-inductor fault failed the same test at
+   fast_cold (1.09 to 1.18%).
+:Cause: The bias supply current rang near 10 GHz for the whole 0.5 ns
+   level (2.90 to 3.12 mA in 50 ps bins at level 17): the bias cell had no
+   decap on its supply, so its own few hundred fF rang with the 0.5 nH
+   supply feed whenever the stages' base currents stepped with the drive.
+:Fix: 10 pF behind 5 ohm on the bias cell's supply, as in every
+   interstage. Start-up still settles within 0.9 mV (row startup_settled).
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner fast_cold``, its
+   record of i(vbias) averaged in 50 ps bins; ``signoff sim
+   signoff/jelpa.toml quiescent`` at slow_cold and fast_cold with the decap.
+
+Stack split moved by the oP1dB current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With oP1dB now within 1 dB of Psat, row vce_imbalance read 47 to
+   107 mV over the corners, against 30 mV.
+:Cause: From rest to the new oP1dB the stack's current rises about five
+   times. The upper Vbe rises about 70 mV (43 mV of kT/q ln 5 and 30 mV on
+   its emitter resistance) and the upper base feeds drop 40 mV more, so the
+   middle node falls about 110 mV; vb_high itself falls 16 mV, because the
+   regulator's sense sees only the base current (tt, a probe copy of the
+   psweep deck).
+:Fix: vb_high raised by kT/q ln(45/6), 52 mV, with 45 emitters in the
+   level shifter qa (was 6): 20 and 21 mV at the fast corners, 57 to 84 mV
+   at tt and the slow corners. Upper base feeds of 250 ohm instead of
+   700 ohm brought tt, slow_hot and slow_cold to 18, 23 and 38 mV, but the
+   faster base-current steps left the vb_high loop unsettled at fast_cold
+   (bias supply current moved 1.08% within a level) and cost 0.2 dB of
+   gain, so the feeds stay at 700 ohm. The row stands in signoff/pending;
+   a vb_high that follows the stack current, not its base current, is the
+   next step.
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner, with the
+   level shifter at 1, 27 and 45 emitters and the feeds at 700, 350 and
+   250 ohm.
 
 Planted mid-inductor fault not counted as caught
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -442,9 +557,12 @@ Planted mid-inductor fault not counted as caught
 :Cause: The faulted sweep at fast_cold failed its settling test (the bias
    supply's DC current moved 1.09% between the halves of level 18), and a
    row with a failed run counts as an error, not as a catch.
-:Fix: None yet. The fault stands in signoff/pending.
+:Fix: The damped decap on the bias cell's supply (see "Bias supply ringing
+   within a level"): the faulted sweep at fast_cold now settles, and its
+   swing ratio reads 0.58.
 :Run: ``signoff run signoff/jelpa.toml`` (faults check, fault
-   mid_inductor_ten_times).
+   mid_inductor_ten_times); ``signoff sim signoff/jelpa.toml psweep
+   --corner fast_cold`` on a copy with the patch applied.
 
 Crossed corners
 ---------------
@@ -452,7 +570,8 @@ Crossed corners
 The locked corners move process, supply and temperature together. The
 shortest benches of the whole amplifier (quiescent, tone and sparam) were run
 once at four crossings that the specification's ranges allow, with
-``make crossed`` (sweeps/crossed.toml), outside sign-off. Figures are
+``signoff sim sweeps/crossed.toml BENCH --corner CROSSING``, the runs that
+``make crossed`` makes, outside sign-off. Figures are
 schematic. The bias and its start-up come from the quiescent bench, and the
 stability from sparam in both modes.
 
@@ -460,29 +579,29 @@ stability from sparam in both modes.
 crossing                 process  vdd    vdrv temp   quiescent   tone      S21       least K,
                                   (V)    (V)  (C)    power (mW)  gain (dB) (dB)      largest |D|
 =======================  =======  =====  ===  =====  ==========  ========  ========  ===========
-slow_cold_high           ss       2.6    1.55 -20    91.1        16.9      17.5      3499, 0.989
-fast_hot_low             ff       2.4    1.45 85     97.4        20.3      19.8      1638, 0.992
-hbt_slow_passives_fast   ss, hbt  2.4    1.45 85     98.2        9.18      9.66      7329, 0.992
+slow_cold_high           ss       2.6    1.55 -20    100.2       16.5      16.9      8085, 0.998
+fast_hot_low             ff       2.4    1.45 85     147.5       19.0      18.2      3693, 0.998
+hbt_slow_passives_fast   ss, hbt  2.4    1.45 85     134.7       9.04      9.37      11650, 0.998
                          wcs,
                          res/cap
                          bcs
-hbt_fast_passives_slow   ff, hbt  2.6    1.55 -20    99.0        26.2      25.7      644, 0.989
+hbt_fast_passives_slow   ff, hbt  2.6    1.55 -20    107.3       24.7      24.0      1512, 0.998
                          bcs,
                          res/cap
                          wcs
 =======================  =======  =====  ===  =====  ==========  ========  ========  ===========
 
 Every block kept working at every crossing. The stack's quiescent current
-was 13.7 mA at slow_cold_high, under the 15 mA of project row
+was 13.6 mA at slow_cold_high, under the 15 mA of project row
 startup_current, for the same reason as at slow_cold (the density falls with
 temperature by design). The slow HBTs with fast passives at 85 C give the
-least gain, 9.18 dB of tone gain and 9.66 dB of S21, only just over the
-specification's 9 dB: the slow_hot corner of the limits file (10.0 and
-10.7 dB) is not the worst case for gain. This crossing is not a locked
-corner, so no row holds it, and the margin is listed in signoff/pending.
-These runs were made on the amplifier before its final bias decap change
-(the drivers' and stack's bias outputs back at 1 pF), which does not move
-small-signal figures.
+least gain, 9.04 dB of tone gain and 9.37 dB of S21, only just over the
+specification's 9 dB: the slow_hot corner of the limits file is not the
+worst case for gain. It was 9.18 dB before D0 moved to class AB, and 7.93 dB
+right after (see "Gain under 9 dB at slow HBTs with fast passives"). This
+crossing is not a locked corner, so no row holds it, and the margin is
+listed in signoff/pending. Quiescent power is only bounded at tt; the
+crossings with hot, low-resistance references draw up to 148 mW.
 
 Staircase against CW
 --------------------

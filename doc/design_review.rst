@@ -387,3 +387,24 @@ were checked by the runs named in their rows, not by a separate reading.
      - vb_high comes from a regulator whose reference is that divider and
        whose load sense adds part of the feed drop.
      - Project row vce_imbalance at every corner.
+   * - R34
+     - Drivers D1 and D2 at 0.26 to 0.35 mA per emitter run near class A
+       at a modulation index of one well before the stack saturates, and
+       their emitter returns (up to 2.4 ohm of metal) hold their clamp back,
+       so every row droops a few tenths of a dB and the 1 dB point falls
+       5.6 to 12.6 dB under Psat.
+     - critical
+     - D1 and D2 at about 0.6 mA per emitter with rsil references, emitter
+       returns of 44 to 56 pH, and D0 as a class-AB stage at about
+       0.15 mA per emitter whose gain rises toward Psat.
+     - Rows op1db, compression_gap and pae_op1db at every corner; the
+       psweep post's stage ledger, r_in_ROW_ohm and load_line_ROW_ohm.
+   * - R35
+     - With oP1dB within 1 dB of Psat the stack's current at oP1dB is about
+       five times its rest current, so the middle node falls about 110 mV;
+       a vb_high regulator that senses the upper base current cannot follow
+       it over a beta range of 230 to 1620.
+     - moderate
+     - vb_high raised by kT/q ln(45/6) to centre the split; a vb_high that
+       follows the stack current is not built.
+     - Project row vce_imbalance at every corner (open).

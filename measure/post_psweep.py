@@ -81,18 +81,26 @@ def analyse(time, columns, rows, supply_volts):
                 emitter, collector = terminal(columns, row, side)
                 level[f"p_in_{row.name}_w"] += power(columns[row.emitter_node[side]], emitter, window)
                 level[f"p_out_{row.name}_w"] += power(columns[row.collector_node[side]], collector, window)
-                emitter_amplitude += abs(tone(emitter, window))
-                collector_amplitude += abs(tone(collector, window))
+                emitter_tone = tone(emitter, window)
+                collector_tone = tone(collector, window)
+                emitter_amplitude += abs(emitter_tone)
+                collector_amplitude += abs(collector_tone)
+                if side == "p":
+                    # Keep the p side's emitter resistance and the parallel
+                    # resistance of its collector's network
+                    level[f"r_in_{row.name}_ohm"] = float(np.real(
+                        tone(columns[row.emitter_node[side]], window) / emitter_tone))
+                    admittance = collector_tone / tone(columns[row.collector_node[side]], window)
+                    if np.real(admittance) <= 0:
+                        raise MeasureError(f"row {row.name}: its collector network takes no power")
+                    level[f"load_line_{row.name}_ohm"] = float(1 / np.real(admittance))
                 vce = columns[row.collector_node[side]] - columns[row.emitter_node[side]]
                 level[f"vce_{row.name}_{side}_dc"] = average(vce, window)
                 mask = (time >= window[0]) & (time <= window[1])
                 level[f"vce_{row.name}_{side}_swing"] = 0.5 * (vce[mask].max() - vce[mask].min())
 
-            # Keep the row's own current transfer and its emitter resistance
+            # Keep the row's own current transfer
             level[f"current_ratio_{row.name}"] = collector_amplitude / emitter_amplitude
-            emitter_p = terminal(columns, row, "p")[0]
-            level[f"r_in_{row.name}_ohm"] = float(np.real(tone(columns[row.emitter_node["p"]], window)
-                                                         / tone(emitter_p, window)))
         table.append(level)
 
         first, second = halves(window)
@@ -201,11 +209,10 @@ def sweep_figures(time, columns, rows, table):
         for element, gain in gains.items():
             figures[f"ledger_{element}_{name}_db"] = gain
     for row in rows:
-        for key in (f"current_ratio_{row.name}", f"r_in_{row.name}_ohm"):
-            suffix = "_ohm" if key.endswith("_ohm") else ""
-            base = key[: -len(suffix)] if suffix else key
-            figures[f"{base}_ss{suffix}"] = table[0][key]
-            figures[f"{base}_op1db{suffix}"] = at_op1db(key)
+        for quantity, unit in (("current_ratio", ""), ("r_in", "_ohm"), ("load_line", "_ohm")):
+            key = f"{quantity}_{row.name}{unit}"
+            figures[f"{quantity}_{row.name}_ss{unit}"] = table[0][key]
+            figures[f"{quantity}_{row.name}_op1db{unit}"] = at_op1db(key)
     drops = {row.name: ledgers["op1db"][row.name] - ledgers["ss"][row.name] for row in rows}
     first = min(drops, key=drops.get)
     print(f"first to compress: {first} ({drops[first]:+.2f} dB at oP1dB against small signal)", file=sys.stderr)

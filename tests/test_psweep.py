@@ -159,6 +159,9 @@ def test_ledger_of_known_stage_gains():
     assert table[0]["r_in_d0_ohm"] == pytest.approx(5.0, rel=1e-3)
     expected_ratio = np.sqrt(10 ** (6.0 / 10) * 5.0 / 40.0)
     assert table[0]["current_ratio_d0"] == pytest.approx(expected_ratio, rel=1e-3)
+    # each collector drives 40 ohm, which its load line must read back
+    assert table[0]["load_line_d0_ohm"] == pytest.approx(40.0, rel=1e-3)
+    assert table[0]["load_line_stack_upper_ohm"] == pytest.approx(40.0, rel=1e-3)
     assert read["d0"] == pytest.approx(6.0, abs=0.02)
     assert read["stack"] == pytest.approx(3.0, abs=0.02)
     assert read["stack_upper"] == pytest.approx(4.5, abs=0.02)

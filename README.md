@@ -19,11 +19,14 @@ bias: iref ── Widlar copy ── PMOS mirror ── reference HBT, follower 
 ```
 
 Emitter counts are per side ("tied": the p and n bases meet on the axis
-through a 0.2 pH strap). The drivers run at a fixed density (D0 0.5, D1 0.35,
-D2 0.30 mA per emitter), and D3 and the stack at a density that rises with
-temperature (stack 0.21 mA per emitter at -20 C, 0.25 at 27 C, 0.30 at
-85 C), because the clamp of the output stage stays flat only then
-(doc/design_notes.rst, Quiescent densities).
+through a 0.2 pH strap). D1 and D2 run class A at about 0.56 mA per emitter
+at tt, so that they carry the stack's drive up to Psat without drooping. D0
+runs class AB at about 0.15 mA per emitter: its clamp lifts its current with
+the drive, and its gain rises toward Psat by about as much as the rows after
+it lose. D3 and the stack run at densities that rise with temperature (stack
+0.21 mA per emitter at -20 C, 0.25 at 27 C, 0.30 at 85 C), because the clamp
+of the output stage stays flat only then (doc/design_notes.rst, Quiescent
+densities).
 
 ## Results
 
@@ -75,23 +78,25 @@ run follows them at the end of its output.
 | fast_hot | ff, bcs | 2.6 V | 1.55 V | 85 C |
 | fast_cold | ff, bcs | 2.6 V | 1.55 V | -20 C |
 
-The amplifier has gain to spare at every corner (10.7 dB of S21 at slow_hot,
-the worst locked corner, 101 mW of quiescent power at tt) and is stable inside and out: every interstage
-node rings down after a kick with every lead at twice its estimate. It misses
-its large-signal rows. The gain of every stage droops a few tenths of a dB
-from small signal on, so the 1 dB point lies 5.6 to 12.6 dB under saturation,
-and only the fast corners reach 10 dBm (12.1 and 11.8 dBm). The post names
-D2 as the first stage to compress in every run.
-doc/design_notes.rst gives the stage ledger, the interface tables and the
-cause as far as it is known. The peak-current and peak-Vce rows are the
+The amplifier meets its oP1dB and its compression gap at every corner on the
+schematic: the 1 dB point lies 0.2 to 1.2 dB under saturation, 11.98 dBm
+at slow_hot and 16.4 to 17.6 dBm at the other corners. It misses PAE at
+oP1dB at slow_hot only (4.8% against 5%), where the slow HBTs at 85 C give
+the least gain and the least output power. Its gain is thinnest at slow_hot
+(about 10.6 dB) and at the crossing of slow HBTs with fast passives
+(9.4 dB of S21, outside the locked corners). It is stable inside and out:
+every interstage node rings down after a kick with every lead at twice its
+estimate. doc/design_notes.rst gives the stage ledger, the interface tables
+and every failure met on the way. The peak-current and peak-Vce rows are the
 project's own through Psat; the clamped stack passes them at its knee
-whatever its load line (design review, R23).
+whatever its load line (design review, R23). The stack's DC split at oP1dB
+(project row vce_imbalance) is off by up to 76 mV at the slow corners,
+because the stack's current at oP1dB is now five times its rest current.
 
 Two planted faults stand in tests/faults/. An interstage capacitor entered
 in pF instead of fF is caught by row gain. The mid-node inductor ten times
-too large moves the swing ratio out of its window at three corners, but its
-sweep at fast_cold fails its own settling test, so `signoff run` does not
-count it as caught, and it stands in signoff/pending.
+too large moves the swing ratio out of its window; whether `signoff run`
+counts it as caught is stated in signoff/pending.
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
