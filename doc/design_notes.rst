@@ -69,24 +69,25 @@ corner     interface   next emitter (ohm),    load line seen (ohm),
                        small signal / oP1dB   small signal / oP1dB
 =========  ==========  =====================  =====================
 tt         pads, D0    47.7 / 36.7            50 source
-tt         D0, D1      8.77 / 10.3            424 / 389
-tt         D1, D2      4.40 / 5.09            193 / 170
-tt         D2, D3      4.90 / 4.54            51.8 / 50.6
-tt         D3, stack   5.52 / 4.92            28.4 / 25.2
+tt         D0, D1      8.76 / 10.2            424 / 390
+tt         D1, D2      4.37 / 5.03            193 / 171
+tt         D2, D3      4.89 / 4.50            51.8 / 50.8
+tt         D3, stack   5.52 / 4.93            28.4 / 25.1
 tt         stack, up   30.6 / 28.1            31.5 / 29.4
 tt         up, pads    50 load                81.6 / 81.7
-slow_hot   pads, D0    60.1 / 46.8            50 source
-slow_hot   D0, D1      14.3 / 15.9            368 / 337
-slow_hot   D1, D2      5.98 / 6.83            175 / 156
-slow_hot   D2, D3      5.59 / 5.40            48.2 / 46.0
-slow_hot   D3, stack   6.49 / 6.16            28.1 / 25.6
-slow_hot   stack, up   23.9 / 23.1            28.9 / 27.0
+slow_hot   pads, D0    60.1 / 46.5            50 source
+slow_hot   D0, D1      14.3 / 16.1            368 / 334
+slow_hot   D1, D2      5.92 / 6.76            176 / 156
+slow_hot   D2, D3      5.57 / 5.35            48.3 / 46.3
+slow_hot   D3, stack   6.49 / 6.11            28.1 / 25.5
+slow_hot   stack, up   23.9 / 23.0            28.9 / 26.9
 slow_hot   up, pads    50 load                75.9 / 75.8
 =========  ==========  =====================  =====================
 
 D0's load line stays high on purpose: D0 is the class-AB stage, and its gain
 is the amplifier's margin at slow_hot. D1 sees 156 to 193 ohm against the
-110 ohm of the plan, and D2 is the row that compresses most at oP1dB; a
+110 ohm of the plan; D2 is the row that compresses most at oP1dB at tt
+(-1.23 dB against small signal) and D1 at slow_hot (-1.35 dB); a
 retune of D1's interstage toward 110 ohm (series inductor 28 or 32 pH with
 14 or 19 fF of shunt capacitance), tried with D0 at 5 bias units, widened
 the gap by 0.3 to 0.5 dB at tt and slow_hot and was not kept.
@@ -468,17 +469,18 @@ Drivers in class A drooping before the stack
    0.05 dB), and a common-mode trap at 270 GHz on the driver emitters (0.2 dB
    worse than the same returns without it).
 :Fix: D1 and D2 run class A at about 0.56 mA per emitter at tt (16 and 18
-   bias units, see the next entry), with rsil references so that their density rises with
-   temperature as their fT falls, and dropping resistors of 20 and 16 ohm
-   for the swing. Every driver's emitter returns to ground through 44 to
-   56 pH (0.35 to 0.45 ohm). D0 runs class AB at about 0.15 mA per emitter
-   (3 units): its clamp lifts its current with the drive, so its gain rises
-   by 1 to 1.5 dB toward Psat and makes up the droop of the rows after it.
-   The stack's split was recentred for the higher oP1dB current (see
-   "Stack split moved by the oP1dB current"). This is the fourth recorded
-   attempt at rows op1db, compression_gap and pae_op1db: the first two now
-   meet at every corner, and pae_op1db at every corner but slow_hot
-   (4.79%).
+   bias units, see the next entry), with rsil references so that their
+   density rises with temperature as their fT falls. The dropping resistors
+   that feed D0's and D1's collectors went from 30 and 26 to 20 and 16 ohm,
+   which raised Psat at slow_hot by 0.5 dB. Every driver's emitter returns
+   to ground through 44 to 56 pH (0.35 to 0.45 ohm). D0 runs class AB at
+   about 0.15 mA per emitter (3 units): its clamp lifts its current with
+   the drive, so its gain rises by 1 to 1.5 dB toward Psat and makes up the
+   droop of the rows after it. The stack's split was recentred for the
+   higher oP1dB current (see "Stack split moved by the oP1dB current").
+   This is the fourth recorded attempt at rows op1db, compression_gap and
+   pae_op1db: the first two now meet at every corner, and pae_op1db at
+   every corner but slow_hot (4.79%).
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` and copies of
    its deck with one change each (the variants above, the driver densities
    1.5 and 2.1 times, D0 at 5, 4 and 3 bias units); then
@@ -521,6 +523,23 @@ Bias supply ringing within a level
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner fast_cold``, its
    record of i(vbias) averaged in 50 ps bins; ``signoff sim
    signoff/jelpa.toml quiescent`` at slow_cold and fast_cold with the decap.
+
+PAE at oP1dB under 5% at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With every other large-signal row met, PAE at oP1dB read 4.79%
+   at slow_hot (oP1dB 11.98 dBm, Psat 13.1 dBm, 290 mW of DC).
+:Cause: At slow_hot the chain runs out of swing before the stack does: the
+   12 and 8.4 ohm dropping resistors that feed D2's and D3's collectors
+   took 0.25 to 0.3 V of their 1.45 V supply at oP1dB, so their collectors
+   reached the knee first.
+:Fix: 8 and 5 ohm. At slow_hot oP1dB rose to 12.48 dBm and Psat to
+   13.49 dBm, and PAE at oP1dB to 5.20%, with the gap at 1.01 dB. The
+   choke resonances that these resistors damp stay quiet (rows stability_k
+   with the leads doubled and quiet_internal at fast_cold). This is the
+   fifth recorded attempt at row pae_op1db.
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner slow_hot`` before
+   and after; ``sparam_leads`` and ``quiet_internal`` at fast_cold.
 
 Stack split moved by the oP1dB current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,7 +600,7 @@ crossing                 process  vdd    vdrv temp   quiescent   tone      S21  
 =======================  =======  =====  ===  =====  ==========  ========  ========  ===========
 slow_cold_high           ss       2.6    1.55 -20    100.2       16.5      16.9      8085, 0.998
 fast_hot_low             ff       2.4    1.45 85     147.5       19.0      18.2      3693, 0.998
-hbt_slow_passives_fast   ss, hbt  2.4    1.45 85     134.7       9.04      9.37      11650, 0.998
+hbt_slow_passives_fast   ss, hbt  2.4    1.45 85     134.7       9.10      9.42      11650, 0.998
                          wcs,
                          res/cap
                          bcs
@@ -595,12 +614,15 @@ Every block kept working at every crossing. The stack's quiescent current
 was 13.6 mA at slow_cold_high, under the 15 mA of project row
 startup_current, for the same reason as at slow_cold (the density falls with
 temperature by design). The slow HBTs with fast passives at 85 C give the
-least gain, 9.04 dB of tone gain and 9.37 dB of S21, only just over the
+least gain, 9.10 dB of tone gain and 9.42 dB of S21, only just over the
 specification's 9 dB: the slow_hot corner of the limits file is not the
 worst case for gain. It was 9.18 dB before D0 moved to class AB, and 7.93 dB
 right after (see "Gain under 9 dB at slow HBTs with fast passives"). This
 crossing is not a locked corner, so no row holds it, and the margin is
-listed in signoff/pending. Quiescent power is only bounded at tt; the
+listed in signoff/pending. The tone and S21 figures of that crossing come
+from the final circuits; the other figures of the table from the circuits
+before the D2 and D3 dropping resistors went to 8 and 5 ohm, which moves
+small-signal figures by about 0.1 dB. Quiescent power is only bounded at tt; the
 crossings with hot, low-resistance references draw up to 148 mW.
 
 Staircase against CW

@@ -78,19 +78,18 @@ run follows them at the end of its output.
 | fast_hot | ff, bcs | 2.6 V | 1.55 V | 85 C |
 | fast_cold | ff, bcs | 2.6 V | 1.55 V | -20 C |
 
-The amplifier meets its oP1dB and its compression gap at every corner on the
-schematic: the 1 dB point lies 0.2 to 1.2 dB under saturation, 11.98 dBm
-at slow_hot and 16.4 to 17.6 dBm at the other corners. It misses PAE at
-oP1dB at slow_hot only (4.8% against 5%), where the slow HBTs at 85 C give
-the least gain and the least output power. Its gain is thinnest at slow_hot
-(about 10.6 dB) and at the crossing of slow HBTs with fast passives
-(9.4 dB of S21, outside the locked corners). It is stable inside and out:
-every interstage node rings down after a kick with every lead at twice its
+The amplifier meets every large-signal row of the specification at every
+corner on the schematic: the 1 dB point lies 0.2 to 1.1 dB under
+saturation, at 12.5 dBm at slow_hot and 14.7 to 17.6 dBm at the other
+corners, with 5.2 to 11.9% PAE there. Its gain is thinnest at slow_hot
+(10.7 dB) and at the crossing of slow HBTs with fast passives, outside the
+locked corners (9.10 dB of tone gain). It is stable inside and out: every
+interstage node rings down after a kick with every lead at twice its
 estimate. doc/design_notes.rst gives the stage ledger, the interface tables
 and every failure met on the way. The peak-current and peak-Vce rows are the
 project's own through Psat; the clamped stack passes them at its knee
 whatever its load line (design review, R23). The stack's DC split at oP1dB
-(project row vce_imbalance) is off by up to 76 mV at the slow corners,
+(project row vce_imbalance) is off by up to 97 mV at the slow corners,
 because the stack's current at oP1dB is now five times its rest current.
 
 Two planted faults stand in tests/faults/. An interstage capacitor entered
