@@ -41,7 +41,7 @@ xcc0 x0 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
 xcd0 vb_drv0 d0 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrd0 d0 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* D1 reference, 16 units for 0.6 mA per emitter at tt
+* D1 reference, 16 units for about 0.55 mA per emitter at tt
 * D1 and D2 run class A with room for the swing that the amplifier's Psat
 * asks of them, so that neither droops before the stack saturates. Their
 * reference resistors are rsil, like D3's, so their density rises with
@@ -56,7 +56,7 @@ xcc1 x1 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
 xcd1 vb_drv1 d1 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrd1 d1 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* D2 reference, 18 units for 0.6 mA per emitter at tt
+* D2 reference, 18 units for about 0.55 mA per emitter at tt
 xm2 x2 pg vcc vcc sg13_hv_pmos w=6u l=1u ng=1 m=18 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xqr2 x2 br2 er2 gnd npn13G2 nx=1
 xrb2 vb_drv2 br2 gnd rppd w=0.5e-6 l={(rb_drv2-140)/514*1e-6} b=0

@@ -541,6 +541,38 @@ PAE at oP1dB under 5% at slow_hot
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner slow_hot`` before
    and after; ``sparam_leads`` and ``quiet_internal`` at fast_cold.
 
+Stack current under 15 mA at -20 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Project row startup_current reads 13.2 mA at slow_cold and
+   13.4 mA at fast_cold against its 15 mA.
+:Cause: The stack's density rises with temperature by design (see
+   Quiescent densities), 0.21 mA per emitter at -20 C; the bias starts at
+   every corner (row startup_settled).
+:Fix: None kept. Half of the stack reference resistor in rppd instead of
+   rsil gave 13.9 mA at slow_cold, 15.9 mA at tt and 16.7 mA at slow_hot
+   (17.6 before): a density flat enough to give 15 mA at -20 C takes
+   current from slow_hot, where PAE at oP1dB has 0.2% of margin, or adds
+   to tt, where quiescent power is at its 125 mW target. The row stands in
+   signoff/pending.
+:Run: ``signoff sim signoff/jelpa.toml quiescent`` at slow_cold, tt and
+   slow_hot with the split reference.
+
+vb_high moving under overdrive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Project row bias_drift read 23.3 mV at slow_hot and 19.9 mV at
+   tt (limit 20 mV): vb_high rose under 30 ns of drive at +10 dBm, while
+   every other bias output moved under 2.3 mV.
+:Cause: The vb_high regulator raises vb_high by three times the drop of
+   rsense (40 ohm) as the upper base current grows; the redesigned drivers
+   drive the stack harder at the top of the range, and the slow HBTs at
+   85 C have the least beta.
+:Fix: None in this step; the row stands in signoff/pending. A smaller
+   rsense lowers the rise in proportion but moves the stack's split at
+   oP1dB (row vce_imbalance) further the wrong way.
+:Run: ``signoff run signoff/jelpa.toml`` (bench overdrive at every corner).
+
 Stack split moved by the oP1dB current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -577,8 +609,14 @@ Planted mid-inductor fault not counted as caught
    supply's DC current moved 1.09% between the halves of level 18), and a
    row with a failed run counts as an error, not as a catch.
 :Fix: The damped decap on the bias cell's supply (see "Bias supply ringing
-   within a level"): the faulted sweep at fast_cold now settles, and its
-   swing ratio reads 0.58.
+   within a level") let the faulted sweep settle at fast_cold (swing ratio
+   0.58), but only before D2's and D3's feeds went to 8 and 5 ohm. With
+   them, the faulted runs give 0.76 at tt, 0.61 at fast_hot and 0.83 at
+   slow_cold, while at fast_cold the bias supply current moves 1.03% within
+   level 16 and at slow_hot the faulted sweep ends at 9.96 dBm of drive,
+   short of 6 dB past its input 1 dB point (10.16 dBm). The fault stands in
+   signoff/pending; a sweep that reaches further, for the faulted amplifier
+   too, is the next step.
 :Run: ``signoff run signoff/jelpa.toml`` (faults check, fault
    mid_inductor_ten_times); ``signoff sim signoff/jelpa.toml psweep
    --corner fast_cold`` on a copy with the patch applied.

@@ -394,7 +394,7 @@ were checked by the runs named in their rows, not by a separate reading.
        so every row droops a few tenths of a dB and the 1 dB point falls
        5.6 to 12.6 dB under Psat.
      - critical
-     - D1 and D2 at about 0.6 mA per emitter with rsil references, emitter
+     - D1 and D2 at about 0.55 mA per emitter with rsil references, emitter
        returns of 44 to 56 pH, and D0 as a class-AB stage at about
        0.15 mA per emitter whose gain rises toward Psat.
      - Rows op1db, compression_gap and pae_op1db at every corner; the
