@@ -569,8 +569,9 @@ vb_high moving under overdrive
    drive the stack harder at the top of the range, and the slow HBTs at
    85 C have the least beta.
 :Fix: None in this step; the row stands in signoff/pending. A smaller
-   rsense lowers the rise in proportion but moves the stack's split at
-   oP1dB (row vce_imbalance) further the wrong way.
+   rsense would lower the rise in proportion (not run), and moves the
+   stack's split at oP1dB (row vce_imbalance) slightly the wrong way:
+   rsense at 120 ohm instead of 40 moved that row by 4 mV at tt.
 :Run: ``signoff run signoff/jelpa.toml`` (bench overdrive at every corner).
 
 Stack split moved by the oP1dB current

@@ -39,34 +39,34 @@ run follows them at the end of its output.
 
 | row (unit) | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical (dB) | at least 9 | 20.2 |  |  |  |  | met |
-| function (dB) | at least 9 | 20.2 | 10.0 | 16.3 | 20.6 | 23.1 | met |
-| gain (dB) | at least 9 | 20.2 | 10.7 | 16.9 | 20.0 | 22.4 | met |
-| gain_mismatch (dB) | at least 9 | 17.3 (least of 10) |  |  |  |  | met |
-| stability_k | at least 1 | 2365 | 5079 | 3686 | 1525 | 706.5 | met |
-| stability_delta | at most 1 | 0.991 | 0.989 | 0.989 | 0.992 | 0.992 | met |
-| quiet (mV) | at most 1 | 0.0138 | 0.0088 | 0.0112 | 0.0172 | 0.0225 | met |
-| op1db (dBm) | at least 10 | 6.81 | 1.67 | 2.81 | 12.1 | 11.8 | open |
-| compression_gap (dB) | at most 1.5 | 10.0 | 9.92 | 12.6 | 5.59 | 5.9 | open |
-| pae_op1db (%) | at least 5 | 3.39 | 1.02 | 1.74 | 7 | 7.38 | open |
-| backoff_current | at most 0.85 | 0.412 | 0.565 | 0.472 | 0.393 | 0.338 | met |
-| swing_ratio | at least 0.8, at most 1.25 | 0.986 | 0.817 | 0.95 | 0.99 | 1.04 | met |
-| quiescent_power (mW) | at most 130 | 101.3 |  |  |  |  | met |
+| function_typical (dB) | at least 9 | 19.5 |  |  |  |  | met |
+| function (dB) | at least 9 | 19.5 | 10.7 | 16 | 19.2 | 21.1 | met |
+| gain (dB) | at least 9 | 19.3 | 11.3 | 16.4 | 18.3 | 20.2 | met |
+| gain_mismatch (dB) | at least 9 | 17.1 (least of 10) |  |  |  |  | met |
+| stability_k | at least 1 | 5755 | 9925 | 8307 | 3383 | 2261 | met |
+| stability_delta | at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
+| quiet (mV) | at most 1 | 0.0137 | 0.0082 | 0.011 | 0.0171 | 0.0225 | met |
+| op1db (dBm) | at least 10 | 16.5 | 12.5 | 14.7 | 17.6 | 17.6 | met |
+| compression_gap (dB) | at most 1.5 | 0.572 | 1.01 | 1.12 | 0.217 | 0.165 | met |
+| pae_op1db (%) | at least 5 | 11.3 | 5.2 | 8.95 | 10.6 | 11.9 | met |
+| backoff_current | at most 0.85 | 0.389 | 0.53 | 0.447 | 0.375 | 0.321 | met |
+| swing_ratio | at least 0.8, at most 1.25 | 1.12 | 1.01 | 1.22 | 0.856 | 0.844 | met |
+| quiescent_power (mW) | at most 130 | 124.3 |  |  |  |  | met |
 | model_agreement (dB) | at most 0.5 |  |  |  |  |  | not built |
-| op1db_stretch (dBm) | stretch, at least 12 | 6.81 | 1.67 | 2.81 | 12.1 | 11.8 | printed |
-| compression_gap_stretch (dB) | stretch, at most 0.8 | 10.0 | 9.92 | 12.6 | 5.59 | 5.9 | printed |
-| peak_current_per_emitter (mA) | project, at most 2.25 | 6.78 | 5.62 | 6.07 | 6.77 | 6.33 | open |
-| peak_vce (V) | project, at most 2 | 2.35 | 1.94 | 2.21 | 2.77 | 2.98 | open |
-| vce_imbalance (V) | project, at most 0.03 | 0.0154 | 0.00234 | 0.0104 | 0.00617 | 0.00342 | met |
-| quiet_internal (mV) | project, at most 1 | 0.106 | 0.0684 | 0.0908 | 0.129 | 0.164 | met |
-| startup_current (mA) | project, at least 15 | 15.8 | 18.6 | 13.3 | 18.8 | 13.4 | open |
-| startup_settled (mV) | project, at most 2 | 1.08 | 1.07 | 1.09 | 1.27 | 1 | met |
-| bias_drift (mV) | project, at most 20 | 13.6 | 15.4 | 14.4 | 2.88 | 1.81 | met |
-| stability_k_leads_doubled | project, at least 1 | 658.6 | 1183 | 846.4 | 521.5 | 335.0 | met |
-| stability_delta_leads_doubled | project, at most 1 | 0.991 | 0.989 | 0.989 | 0.992 | 0.992 | met |
-| alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.921 | 0.949 | 0.95 | printed |
-| alpha_simulated | stretch, at least 0.85 | 0.772 | 0.707 | 0.736 | 0.787 | 0.805 | printed |
-| alpha_simulated_op1db | stretch, at least 0.85 | 0.779 | 0.711 | 0.742 | 0.798 | 0.819 | printed |
+| op1db_stretch (dBm) | stretch, at least 12 | 16.5 | 12.5 | 14.7 | 17.6 | 17.6 | printed |
+| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.572 | 1.01 | 1.12 | 0.217 | 0.165 | printed |
+| peak_current_per_emitter (mA) | project, at most 2.25 | 6.36 | 6.29 | 6.64 | 6.95 | 7.49 | open |
+| peak_vce (V) | project, at most 2 | 2.51 | 2.15 | 2.29 | 2.87 | 3.07 | open |
+| vce_imbalance (V) | project, at most 0.03 | 0.0428 | 0.0974 | 0.0759 | 0.0096 | 0.0173 | open |
+| quiet_internal (mV) | project, at most 1 | 0.117 | 0.0769 | 0.0995 | 0.141 | 0.141 | met |
+| startup_current (mA) | project, at least 15 | 15.7 | 18.5 | 13.2 | 18.8 | 13.4 | open |
+| startup_settled (mV) | project, at most 2 | 0.715 | 0.224 | 0.312 | 0.765 | 0.886 | met |
+| bias_drift (mV) | project, at most 20 | 19.9 | 23.3 | 19.1 | 11.1 | 2.25 | open |
+| stability_k_leads_doubled | project, at least 1 | 1207 | 1828 | 1625 | 909.7 | 615.4 | met |
+| stability_delta_leads_doubled | project, at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
+| alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.92 | 0.949 | 0.95 | printed |
+| alpha_simulated | stretch, at least 0.85 | 0.772 | 0.706 | 0.735 | 0.787 | 0.805 | printed |
+| alpha_simulated_op1db | stretch, at least 0.85 | 0.776 | 0.723 | 0.752 | 0.777 | 0.793 | printed |
 | inductor_q | project, at least 14.9, at most 15.1 | 15.0 |  |  |  |  | met |
 | inductor_rdc (mohm) | project, at most 10 | 8 |  |  |  |  | met |
 
@@ -82,7 +82,7 @@ The amplifier meets every large-signal row of the specification at every
 corner on the schematic: the 1 dB point lies 0.2 to 1.1 dB under
 saturation, at 12.5 dBm at slow_hot and 14.7 to 17.6 dBm at the other
 corners, with 5.2 to 11.9% PAE there. Its gain is thinnest at slow_hot
-(10.7 dB) and at the crossing of slow HBTs with fast passives, outside the
+(11.3 dB of S21, 10.7 dB of tone gain) and at the crossing of slow HBTs with fast passives, outside the
 locked corners (9.10 dB of tone gain). It is stable inside and out: every
 interstage node rings down after a kick with every lead at twice its
 estimate. doc/design_notes.rst gives the stage ledger, the interface tables
@@ -94,8 +94,10 @@ because the stack's current at oP1dB is now five times its rest current.
 
 Two planted faults stand in tests/faults/. An interstage capacitor entered
 in pF instead of fF is caught by row gain. The mid-node inductor ten times
-too large moves the swing ratio out of its window; whether `signoff run`
-counts it as caught is stated in signoff/pending.
+too large moves the swing ratio out of its window at tt and fast_hot, but
+two of its five faulted sweeps give no value (one ends short of its range,
+one does not settle), so `signoff run` does not count it as caught, and it
+stands in signoff/pending.
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
@@ -122,12 +124,14 @@ oP1dB and at Psat (its stage ledger) and names the row that compresses first.
 
 ## CI time
 
-The last whole CI run (`.ci/run` in a fresh clone with the specification's
-files beside it, 8 cores) took 2,295 s, of which 2,247 s were sign-off
-simulation and checks, planted faults included, and ended SIGNOFF OPEN. The overdrive bench
-(30 ns of drive) is the longest single simulation, up to about 30 minutes at
-fast_cold. CI prints its own total when it passes. A run pinned to two cores
-has not been made.
+The last whole CI run (`.ci/run` in a fresh clone of commit 709626f with the
+specification's files beside it, an empty HOME, 8 cores) took 2,763 s, of
+which 2,714 s were sign-off simulation and checks, planted faults included,
+and ended SIGNOFF OPEN. The results table above comes from that run's
+values.csv; the later commits change documents only. The overdrive bench
+(30 ns of drive) is the longest single simulation, about 25 minutes at the
+fast corners. CI prints its own total when it passes. A run pinned to two
+cores has not been made.
 
 ## Quick start
 
