@@ -82,15 +82,18 @@ The amplifier meets every large-signal row of the specification at every
 corner on the schematic: the 1 dB point lies 0.2 to 1.1 dB under
 saturation, at 12.5 dBm at slow_hot and 14.7 to 17.6 dBm at the other
 corners, with 5.2 to 11.9% PAE there. Its gain is thinnest at slow_hot
-(11.3 dB of S21, 10.7 dB of tone gain) and at the crossing of slow HBTs with fast passives, outside the
-locked corners (9.10 dB of tone gain). It is stable inside and out: every
+(11.3 dB of S21, 10.7 dB of tone gain) and at the crossing of slow HBTs
+with fast passives, outside the locked corners (9.10 dB of tone gain). It
+is stable inside and out: every
 interstage node rings down after a kick with every lead at twice its
 estimate. doc/design_notes.rst gives the stage ledger, the interface tables
 and every failure met on the way. The peak-current and peak-Vce rows are the
 project's own through Psat; the clamped stack passes them at its knee
 whatever its load line (design review, R23). The stack's DC split at oP1dB
 (project row vce_imbalance) is off by up to 97 mV at the slow corners,
-because the stack's current at oP1dB is now five times its rest current.
+because the stack's current at oP1dB is now five times its rest current,
+and vb_high rises 23 mV under 30 ns of overdrive at slow_hot (project row
+bias_drift, 20 mV).
 
 Two planted faults stand in tests/faults/. An interstage capacitor entered
 in pF instead of fF is caught by row gain. The mid-node inductor ten times
