@@ -123,7 +123,9 @@ within a level, so these are staircase figures. Every device row's power,
 DC current and peak current come from 10 mohm straps at its emitter and
 collector, and the post reads each row's emitter count from the netlist that
 was simulated. The post also prints each row's gain at small signal, at
-oP1dB and at Psat (its stage ledger) and names the row that compresses first.
+oP1dB and at Psat (its stage ledger), each row's emitter resistance and the
+parallel resistance of its collector's network (its load line) at small
+signal and at oP1dB, and names the row that compresses first.
 
 ## CI time
 
