@@ -243,7 +243,7 @@ Unstable with twice the estimated lead inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With every lead and ground-return inductance at twice its
-   estimate, the differential K falls to -3.6 and |Delta| rises to 1.41 at
+   estimate, the differential K falls to -3.6 and \|Delta\| rises to 1.41 at
    fast_cold, and the output reflection gain reaches +6.3 dB. At the estimate
    K is 15.6 at fast_cold, and with the leads at zero the gain at fast_cold
    falls from 13.1 to 6.8 dB.
@@ -633,21 +633,21 @@ once at four crossings that the specification's ranges allow, with
 schematic. The bias and its start-up come from the quiescent bench, and the
 stability from sparam in both modes.
 
-=======================  =======  =====  ===  =====  ==========  ========  ========  ===========
-crossing                 process  vdd    vdrv temp   quiescent   tone      S21       least K,
-                                  (V)    (V)  (C)    power (mW)  gain (dB) (dB)      largest |D|
-=======================  =======  =====  ===  =====  ==========  ========  ========  ===========
-slow_cold_high           ss       2.6    1.55 -20    100.2       16.5      16.9      8085, 0.998
-fast_hot_low             ff       2.4    1.45 85     147.5       19.0      18.2      3693, 0.998
-hbt_slow_passives_fast   ss, hbt  2.4    1.45 85     134.7       9.10      9.42      11650, 0.998
-                         wcs,
-                         res/cap
-                         bcs
-hbt_fast_passives_slow   ff, hbt  2.6    1.55 -20    107.3       24.7      24.0      1512, 0.998
-                         bcs,
-                         res/cap
-                         wcs
-=======================  =======  =====  ===  =====  ==========  ========  ========  ===========
+========================  ========  =====  =====  =====  ==========  =========  =====  =============
+crossing                  process   vdd    vdrv   temp   quiescent   tone       S21    least K,
+                                    (V)    (V)    (C)    power (mW)  gain (dB)  (dB)   largest \|D\|
+========================  ========  =====  =====  =====  ==========  =========  =====  =============
+slow_cold_high            ss        2.6    1.55   -20    100.2       16.5       16.9   8085, 0.998
+fast_hot_low              ff        2.4    1.45   85     147.5       19.0       18.2   3693, 0.998
+hbt_slow_passives_fast    ss, hbt   2.4    1.45   85     134.7       9.10       9.42   11650, 0.998
+                          wcs,
+                          res/cap
+                          bcs
+hbt_fast_passives_slow    ff, hbt   2.6    1.55   -20    107.3       24.7       24.0   1512, 0.998
+                          bcs,
+                          res/cap
+                          wcs
+========================  ========  =====  =====  =====  ==========  =========  =====  =============
 
 Every block kept working at every crossing. The stack's quiescent current
 was 13.6 mA at slow_cold_high, under the 15 mA of project row

@@ -133,7 +133,7 @@ First review
        joining the two upper bases.
      - The faults of ``signoff run``. Not built yet, so on the pending list.
    * - R14
-     - |Ic / Ie| of the upper device reads 0.76 to 0.81 even with r_b = 0,
+     - \|Ic / Ie\| of the upper device reads 0.76 to 0.81 even with r_b = 0,
        because it counts the displacement current through C_b that the
        mid-node inductor resonates, and an R_L^II from it gives a swing ratio
        of 1.6 to 1.8.
@@ -160,7 +160,7 @@ Second review
        virtual grounds for the differential mode, so a lead of about 10 pH
        from each lower base, which adds about -3.4 ohm to an emitter input of
        about 4 ohm, appears in no bench. The amplifier could oscillate while
-       K, |Delta| and quiet all pass.
+       K, \|Delta\| and quiet all pass.
      - serious
      - Every base decap and every C_b has its ground plate on its own cell
        port. pa joins each plate to its stage ground through its own lead
