@@ -480,7 +480,11 @@ Drivers in class A drooping before the stack
    higher oP1dB current (see "Stack split moved by the oP1dB current").
    This is the fourth recorded attempt at rows op1db, compression_gap and
    pae_op1db: the first two now meet at every corner, and pae_op1db at
-   every corner but slow_hot (4.79%).
+   every corner but slow_hot (4.79%). A cost: \|Delta\| at 1 GHz rose from
+   0.989 to 0.992 up to 0.998 (row stability_delta), because the input port
+   is now almost lossless there (\|S11\| 0.998 at 1 GHz behind the 1 pF
+   series caps, with D0's return at 0.45 ohm instead of 2.4 ohm; sparam at
+   tt).
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` and copies of
    its deck with one change each (the variants above, the driver densities
    1.5 and 2.1 times, D0 at 5, 4 and 3 bias units); then
