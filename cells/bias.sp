@@ -104,8 +104,8 @@ xqda s1 s1 s2 gnd npn13G2 nx=1
 xqdb s2 s2 gnd gnd npn13G2 nx=1
 
 * level shifters
-* qa holds nx_offset x m_offset emitters against one in qb, so vb_high sits
-* VT ln 27 (86 mV at 27 C) above ref. That centres the stack's split at its
+* qa holds nx_offset x m_offset emitters (45) against one in qb, so vb_high
+* sits VT ln 45 (98 mV at 27 C) above ref. That centres the stack's split at its
 * oP1dB current, where the upper Vbe has risen about 70 mV and the upper base
 * feeds drop 40 mV more than at rest (row vce_imbalance).
 xqa vcc ref ae gnd npn13G2 nx={nx_offset} m={m_offset}
