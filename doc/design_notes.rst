@@ -499,8 +499,8 @@ Gain under 9 dB at slow HBTs with fast passives
    9 dB (it gave 9.66 and 9.18 dB before).
 :Cause: At 0.15 mA per emitter D0's fT is low, and at slow HBTs and 85 C
    D0 gives only 0.5 dB at small signal (1.9 dB at tt).
-:Fix: D3 at 1.3 times its former density (r_drv3 546 ohm, +0.66 dB at the
-   crossing) and D1, D2 at 16 and 18 bias units (+0.44 dB): 9.37 dB of S21
+:Fix: D3 at about 1.2 times its former density (r_drv3 546 ohm, 0.23 mA
+   per emitter at tt, +0.66 dB at the crossing) and D1, D2 at 16 and 18 bias units (+0.44 dB): 9.37 dB of S21
    at the crossing, quiescent power 124 mW at tt. A retune of mid0 that
    raised D0's load line (series inductor 100 pH, 2 fF) gave 0.45 dB more
    at the crossing but widened the gap at slow_hot and slow_cold to 1.54
