@@ -20,9 +20,9 @@ viref iref_source iref 0
 rref iref 0 1meg
 
 * 2 x 50 ohm antiphase source
-* +10 dBm available, the top level of the power sweep, which lies 6 dB or more
-* past the input 1 dB point at every corner. The drive starts at 1 ns with a
-* 100 ps ramp and is held for 30 ns.
+* +10 dBm available, which lies 6 dB or more past the input 1 dB point at
+* every corner. The drive starts at 1 ns with a 100 ps ramp and is held for
+* 30 ns.
 .param amplitude=1.41421
 bsourcep sourcep 0 v = {amplitude}*min(max(time-1n, 0)/100p, 1)*sin(2*pi*fc*time)
 bsourcen sourcen 0 v = -v(sourcep)

@@ -2,7 +2,7 @@
 .subckt bias iref vcc gnd vb_drv0 vb_drv1 vb_drv2 vb_drv3 vb_low vb_high
 + rwidlar=540 r_drv0=1152 r_drv1=206 r_drv2=183 r_drv3=531 r_low=249 units_flat=2
 + rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=15.1k rb_low=10.2k
-+ rdiv=4.4k rsense=40 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=1k cmiller=1p cstart=0.5p
++ rdiv=4.4k rsense=30 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=1k cmiller=1p cstart=0.5p
 + ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cdec_vcc=10p rdamp_vcc=5 cwire=2f
 
 * Each output sits at the Vbe of its reference HBT plus the drop of the
@@ -119,9 +119,10 @@ xqss he vbm gnd gnd npn13G2 nx=1
 * The second pair is three copies of the first, so the loop settles at
 * vb_high = ref + 3 x (h - vb_high), which is ref plus three times the drop of
 * rsense. With rsense at a sixth of the upper base feed, vb_high would rise by
-* that feed's whole drop at any beta. In the amplifier rsense is 40 ohm, about
-* a third of that, because the split is centred at the oP1dB current with the
-* rest of the feed drop in place (row vce_imbalance).
+* that feed's whole drop at any beta. In the amplifier rsense is 30 ohm, about
+* a quarter of that: the level shifter centres the split at the oP1dB current
+* (row vce_imbalance), and each ohm of rsense lifts vb_high under overdrive
+* (row bias_drift, 23 mV at 40 ohm and 16 mV at 30 ohm at slow_hot).
 xq1 g ae t1 gnd npn13G2 nx=1
 xq2 l2 be t2 gnd npn13G2 nx=1
 xre1 t1 tail1 gnd rppd w=1e-6 l={(rdegen-70)/260*1e-6} b=0
@@ -137,8 +138,10 @@ xml2 l2 l2 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m={units_load} as=2.04p ad=2.04
 xml1 g l2 vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m={units_load} as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * pass device and load sense
+* rsense here and rdamp_high below are 8 um wide, so that their bodies stay
+* over the kit's 0.5 um least length (rule Rppd.e).
 xmpass h g vcc vcc sg13_hv_pmos w=22u l=0.5u ng=2 m={units_pass} as=7.48p ad=4.18p ps=23.4u pd=0.76u
-xrsense h vb_high gnd rppd w=4e-6 l={(rsense-17.5)/65*1e-6} b=0
+xrsense h vb_high gnd rppd w=8e-6 l={(rsense-8.75)/32.5*1e-6} b=0
 xrbleed h gnd gnd rppd w=0.5e-6 l={(rbleed-140)/514*1e-6} b=0
 
 * compensation and decap
@@ -149,7 +152,7 @@ xrbleed h gnd gnd rppd w=0.5e-6 l={(rbleed-140)/514*1e-6} b=0
 xcm g cz cap_cmim w={sqrt(cmiller/1.5e-3)} l={sqrt(cmiller/1.5e-3)}
 xrz cz h gnd rppd w=1e-6 l={(rzero-70)/260*1e-6} b=0
 xch h dh cap_cmim w={sqrt(cdec_high/1.5e-3)} l={sqrt(cdec_high/1.5e-3)}
-xrdh dh gnd gnd rppd w=2e-6 l={(rdamp_high-35)/129.6*1e-6} b=0
+xrdh dh gnd gnd rppd w=8e-6 l={(rdamp_high-8.75)/32.5*1e-6} b=0
 
 * supply decap
 * The bias draws the stages' base currents, which step with every level of

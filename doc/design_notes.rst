@@ -557,10 +557,16 @@ Stack current under 15 mA at -20 C
    rsil gave 13.9 mA at slow_cold, 15.9 mA at tt and 16.7 mA at slow_hot
    (17.6 before): a density flat enough to give 15 mA at -20 C takes
    current from slow_hot, where PAE at oP1dB has 0.2% of margin, or adds
-   to tt, where quiescent power is at its 125 mW target. The row stands in
-   signoff/pending.
+   to tt, where quiescent power is at its 125 mW target. Third attempt:
+   the stack's rsil reference at 245 ohm instead of 210 ohm (density up
+   about 15% at every temperature) gave 15.2 mA at slow_cold, but 18.2 mA
+   and 130.6 mW at tt, over the specification's 130 mW (row
+   quiescent_power); at 185 ohm the current falls (11.9 mA at slow_cold),
+   as the reference's output is its Vbe plus its resistor's drop. With the
+   locked quiescent_power row first, the row stands in signoff/pending.
 :Run: ``signoff sim signoff/jelpa.toml quiescent`` at slow_cold, tt and
-   slow_hot with the split reference.
+   slow_hot with the split reference; at slow_cold and tt with ``r_low``
+   at 185 and 245 ohm in cells/pa.sp.
 
 vb_high moving under overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -572,11 +578,15 @@ vb_high moving under overdrive
    rsense (40 ohm) as the upper base current grows; the redesigned drivers
    drive the stack harder at the top of the range, and the slow HBTs at
    85 C have the least beta.
-:Fix: None in this step; the row stands in signoff/pending. A smaller
-   rsense would lower the rise in proportion (not run), and moves the
-   stack's split at oP1dB (row vce_imbalance) slightly the wrong way:
-   rsense at 120 ohm instead of 40 moved that row by 4 mV at tt.
-:Run: ``signoff run signoff/jelpa.toml`` (bench overdrive at every corner).
+:Fix: rsense at 30 ohm instead of 40 ohm: 16.1 mV at slow_hot. The
+   stack's split at oP1dB (row vce_imbalance) moved by under 2 mV at
+   slow_hot (97.8 to 99.5 mV) and improved at fast_cold (16.4 to 12.4 mV).
+   rsense and the decap's damping resistor on h went to 8 um of width, the
+   same resistance, so that their bodies keep the kit's 0.5 um least length.
+:Run: ``signoff run signoff/jelpa.toml`` (bench overdrive at every corner);
+   ``signoff sim signoff/jelpa.toml overdrive`` at slow_hot and tt and
+   ``signoff sim signoff/jelpa.toml psweep`` at slow_hot and fast_cold with
+   rsense at 30 ohm.
 
 Stack split moved by the oP1dB current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -602,6 +612,51 @@ Stack split moved by the oP1dB current
    level shifter at 1, 27 and 45 emitters and the feeds at 700, 350 and
    250 ohm.
 
+Peak current and Vce through Psat
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Project rows peak_current_per_emitter (limit 2.25 mA) and
+   peak_vce (limit 2.0 V) are missed at every corner: 6.32 to 7.76 mA per
+   emitter (tt, fast_hot) and 2.29 to 3.06 V (slow_cold, fast_cold), read
+   from the terminal straps up to the end of the Psat level of the
+   staircase that reaches +17 dBm. Per row at tt: D0 6.32 mA and 2.52 V,
+   D1 4.83 mA and 2.42 V, D2 4.57 mA and 2.19 V, D3 3.58 mA and 1.80 V,
+   the stack 4.67 mA and 2.27 V (lower) and 4.49 mA and 2.33 V (upper). At
+   slow_hot the stack (2.92 mA, 1.75 V and 2.00 V) and D3 (2.19 mA,
+   1.60 V) come closest.
+:Cause: Three parts. (1) The collector terminal carries the device's own
+   displacement current besides its transport current. An npn13G2 of
+   nx=10 has about 27 fF at its collector (npn13G2 at 135 GHz, collector
+   impedance table), 2.7 fF per emitter, which takes 2.3 mA per emitter
+   for each volt of collector swing at 135 GHz; any swing above about 1 V
+   passes 2.25 mA per emitter on that current alone, while the card's ikf
+   bounds the transport current. (2) The clamped stack reaches its knee
+   near oP1dB and swings to about twice its DC Vce less 0.35 V (design
+   review, R23); at fast_cold, where the gain is highest, its lower and
+   upper devices peak at 3.06 and 2.45 V. (3) D0,
+   the class-AB input stage on 4 emitters a side, passes the input current
+   itself; at the Psat level the drive lies 14 to 17 dB past the input
+   1 dB point and D0's own gain has fallen by 6 dB.
+:Fix: Three attempts, none kept beyond the second. The first is the first
+   cut's entry "Driver chain compresses before the output stack". The
+   second is the redesign to the plan's sizes: D3 on 40 emitters a side
+   (R24), drivers sized backwards from the stack's drive with dropping
+   resistors that hold their DC Vce down (R31); it brought D3 and the stack
+   within the limits at slow_hot only. The third put the stack on 40
+   emitters at each position instead of 30 (the networks as they are), at
+   fast_cold: the stack's peak fell from 6.43 to 4.76 mA per emitter, in
+   proportion to its emitters, but D0 to D3 stayed at 5.3 to 8.1 mA, the
+   peak Vce rose to 3.28 V, the gap opened from 0.17 to 0.66 dB, and the
+   larger upper base current left the bias supply unsettled within level
+   13 (1.53%), so the bench failed; its figures were read from the record
+   with the settling test off. Meeting 2.25 mA at the terminal would need
+   a collector swing under about 1 V at every device, and the oP1dB rows
+   need several volts across the stack; the locked rows come first. Both
+   rows stand in signoff/pending with this analysis.
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner (product);
+   the same at fast_cold on a copy with ``m=4`` in the stack's four device
+   lines of cells/stack.sp.
+
 Planted mid-inductor fault not counted as caught
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -619,12 +674,22 @@ Planted mid-inductor fault not counted as caught
    them, the faulted runs give 0.76 at tt, 0.61 at fast_hot and 0.83 at
    slow_cold, while at fast_cold the bias supply current moves 1.03% within
    level 16 and at slow_hot the faulted sweep ends at 9.96 dBm of drive,
-   short of 6 dB past its input 1 dB point (10.16 dBm). The fault stands in
-   signoff/pending; a sweep that reaches further, for the faulted amplifier
-   too, is the next step.
+   short of 6 dB past its input 1 dB point (10.16 dBm). Third attempt: the
+   staircase keeps its 20 levels of 2.35 dB but starts its large-signal
+   part at -23 dBm instead of -30 dBm, so that it ends at +17 dBm
+   available instead of +10 dBm. The levels it gave up lay 20 dB or more
+   under every corner's input 1 dB point. All five faulted sweeps now give
+   a value, and four of them fail the row: swing ratio 0.76 (tt), 0.72
+   (slow_hot), 0.83 (slow_cold), 0.61 (fast_hot) and 0.57 (fast_cold). The
+   product's sweeps kept every row (op1db, gap, PAE, back-off current and
+   swing ratio moved by at most 0.03 dB, 0.1% and 0.01), with Psat read up
+   to 0.02 dB higher; the project rows peak_current_per_emitter and
+   peak_vce are read at the Psat level, which now lies deeper in
+   overdrive (see "Peak current and Vce through Psat"). The overdrive bench
+   stays at +10 dBm, 6 dB or more past the input 1 dB point.
 :Run: ``signoff run signoff/jelpa.toml`` (faults check, fault
-   mid_inductor_ten_times); ``signoff sim signoff/jelpa.toml psweep
-   --corner fast_cold`` on a copy with the patch applied.
+   mid_inductor_ten_times); ``signoff sim signoff/jelpa.toml psweep`` at
+   every corner, on the product and on a copy with the patch applied.
 
 Crossed corners
 ---------------

@@ -110,7 +110,7 @@ draws its level table.
 ## How the power sweep is measured
 
 The power sweep (bench psweep) is a staircase of 20 input levels at 135 GHz,
-from -40 to +10 dBm available, each held 0.5 ns and read by DFT over its last
+from -40 to +17 dBm available, each held 0.5 ns and read by DFT over its last
 10 periods. Pin is the power delivered into the input port and Pout the power
 in the 100 ohm differential load. oP1dB is the output power where the gain
 has fallen 1 dB below the gain of the first level, interpolated between
