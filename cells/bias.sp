@@ -2,7 +2,7 @@
 .subckt bias iref vcc gnd vb_drv0 vb_drv1 vb_drv2 vb_drv3 vb_low vb_high
 + rwidlar=540 r_drv0=1152 r_drv1=206 r_drv2=183 r_drv3=531 r_low=249 units_flat=2
 + rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=15.1k rb_low=10.2k
-+ rdiv=4.4k rsense=30 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=1k cmiller=1p cstart=0.5p
++ rdiv=4.4k rsense=30 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=10k cmiller=1p cstart=0.5p
 + ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cdec_vcc=10p rdamp_vcc=5 cwire=2f
 
 * Each output sits at the Vbe of its reference HBT plus the drop of the
@@ -148,7 +148,9 @@ xrbleed h gnd gnd rppd w=0.5e-6 l={(rbleed-140)/514*1e-6} b=0
 * Both sit on h, so that rsense carries the base current alone. The damped
 * 10 pF holds h within a 0.5 ns level of the power sweep. A decap on
 * vb_high would put its charging current into the sense and make the loop
-* unstable.
+* unstable. rzero of 10k puts the Miller zero near 16 MHz, under the loop's
+* crossover: with 1k, vb_high rang for 40 ns after a 10 uA load step (bench
+* bias_step).
 xcm g cz cap_cmim w={sqrt(cmiller/1.5e-3)} l={sqrt(cmiller/1.5e-3)}
 xrz cz h gnd rppd w=1e-6 l={(rzero-70)/260*1e-6} b=0
 xch h dh cap_cmim w={sqrt(cdec_high/1.5e-3)} l={sqrt(cdec_high/1.5e-3)}

@@ -612,6 +612,55 @@ Stack split moved by the oP1dB current
    level shifter at 1, 27 and 45 emitters and the feeds at 700, 350 and
    250 ohm.
 
+Bias loops ringing after a load step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The new bench bias_step draws 10 uA from each bias output in
+   turn, starting from the DC operating point. At tt the follower loops of
+   vb_drv3 and vb_low rang with ring ratios of 0.37 and 0.36 (damping ratio
+   about 0.3) at 100 to 150 MHz, 0.42 and 0.41 at fast_hot, and vb_high's
+   regulator rang at about 40 MHz for more than 40 ns. A 300 ns copy of the
+   quiescent bench at tt showed the same regulator after power-up: vb_high
+   overshot to 2.26 V at 15 ns, fell to 2.10 V at 40 ns and settled at
+   2.151 V only after about 100 ns, while the 20 ns power-up reads it at
+   2.235 V. The stack's current followed, 15.7 mA at 20 ns and 14.97 mA
+   settled.
+:Cause: Each follower drives its stage's base network: D3's 8 pF base
+   decaps behind 30 ohm and the stack's lower base decaps behind its 30 ohm
+   feeds. The follower's output impedance, about 160 ohm from its 100 uA
+   sink and the stage's base current and inductive above its base node's
+   pole, makes with them a pole near 100 MHz inside a loop that crosses
+   over higher, with 0.3 pF at the reference's collector. In the vb_high
+   regulator the Miller zero (1 pF and 1k) sat far above its crossover.
+:Fix: rzero of 10k instead of 1k puts the regulator's zero near 16 MHz:
+   vb_high then settles without overshoot after a load step (ring ratio
+   under 0.001 at tt and fast_hot). Its power-up is a slew, not the small-
+   signal loop, and stays long: in the 300 ns copy vb_high overshoots to
+   2.34 V at 10 ns and settles by about 80 ns, and the stack draws 15.8 mA
+   at 20 ns against 14.97 mA settled, so row startup_current at tt holds
+   only at 20 ns. For the follower loops three attempts,
+   none kept: ccomp at 1 to 3 pF (ring ratios 0.03 to 0.06 at 3 pF, 0.10 to
+   0.22 at 1 pF with the larger sinks below) slowed the bias's start so
+   much that D3's and the stack's references had not started at 20 ns at
+   slow_cold (to ground) or D3 had not settled at tt (to vcc, 102 mW);
+   4 pF and 50 ohm at each output instead of 1 pF and 100 ohm rang more
+   (0.44 for vb_drv3 at tt); follower sinks three times larger on vb_drv3
+   and vb_low gave 0.26 and 0.25 at tt for 2.4 mW more at tt, over the
+   quiescent-power target, and were not kept. Together, D3's base feed at
+   100 ohm instead of 30 (0.42 to 0.23 for vb_drv3 alone at fast_hot),
+   ccomp at 0.6 pF and vb_low's sink three times larger met 0.25 at
+   fast_hot (0.246 for vb_drv3), but took quiescent power at tt to
+   131.9 mW, over the specification's 130 mW, and at slow_cold left the
+   stages short of their current at the end of the power-up (78 mW
+   against 92.5 mW). Row bias_ring_ratio stands in
+   signoff/pending; a start-up path that charges the reference collectors
+   at power-up, so that a larger ccomp costs no start time, is the next
+   step.
+:Run: ``signoff sim signoff/jelpa.toml bias_step`` at tt and fast_hot with
+   each variant (D3's feed is rfeed of xd3 in cells/pa.sp);
+   ``signoff sim signoff/jelpa.toml quiescent`` at tt and slow_cold with
+   each variant, and at tt on a copy whose power-up runs 300 ns.
+
 Peak current and Vce through Psat
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
