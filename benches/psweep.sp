@@ -20,20 +20,20 @@ viref iref_source iref 0
 rref iref 0 1meg
 
 * 2 x 50 ohm antiphase source
-* Available power from -40 to +17 dBm: two small-signal levels at -40 and
-* -36 dBm, then 18 levels of 2.35 dB from -23 dBm, each held 0.5 ns after a
-* 0.1 ns start, with 10 ps edges. The top lies 6 dB or more past the input
-* 1 dB point at every corner, with room for an amplifier of several dB less
-* gain. The values are the open-circuit amplitude of each side, sqrt(200 P)
-* with P in watts.
+* Available power from -40 to +12.45 dBm: two small-signal levels at -40
+* and -36 dBm, then 18 levels of 2.35 dB from -27.5 dBm, each held 0.5 ns
+* after a 0.1 ns start, with 10 ps edges. The top lies 9 dB or more past the
+* input 1 dB point at every corner, so that an amplifier whose 1 dB point
+* lies up to 3 dB higher still runs 6 dB past it. The values are the
+* open-circuit amplitude of each side, sqrt(200 P) with P in watts.
 venvelope envelope 0 pwl(
-+ 0 0 100p 0.00447214 600p 0.00447214 610p 0.00708786 1100p 0.00708786 1110p 0.0316603
-+ 1600p 0.0316603 1610p 0.0414968 2100p 0.0414968 2110p 0.0543895 2600p 0.0543895
-+ 2610p 0.0712878 3100p 0.0712878 3110p 0.0934362 3600p 0.0934362 3610p 0.122466 4100p 0.122466
-+ 4110p 0.160515 4600p 0.160515 4610p 0.210385 5100p 0.210385 5110p 0.27575 5600p 0.27575
-+ 5610p 0.361422 6100p 0.361422 6110p 0.473713 6600p 0.473713 6610p 0.62089 7100p 0.62089
-+ 7110p 0.813795 7600p 0.813795 7610p 1.06663 8100p 1.06663 8110p 1.39803 8600p 1.39803
-+ 8610p 1.83238 9100p 1.83238 9110p 2.40168 9600p 2.40168 9610p 3.14786
++ 0 0 100p 0.00447214 600p 0.00447214 610p 0.00708786 1100p 0.00708786 1110p 0.0188588
++ 1600p 0.0188588 1610p 0.0247181 2100p 0.0247181 2110p 0.0323978 2600p 0.0323978
++ 2610p 0.0424634 3100p 0.0424634 3110p 0.0556564 3600p 0.0556564 3610p 0.0729483
++ 4100p 0.0729483 4110p 0.0956126 4600p 0.0956126 4610p 0.125318 5100p 0.125318 5110p 0.164254
++ 5600p 0.164254 5610p 0.215286 6100p 0.215286 6110p 0.282173 6600p 0.282173 6610p 0.369841
++ 7100p 0.369841 7110p 0.484747 7600p 0.484747 7610p 0.635353 8100p 0.635353 8110p 0.832751
++ 8600p 0.832751 8610p 1.09148 9100p 1.09148 9110p 1.43059 9600p 1.43059 9610p 1.87506
 + )
 bsourcep sourcep 0 v = v(envelope)*sin(2*pi*fc*time)
 bsourcen sourcen 0 v = -v(sourcep)

@@ -725,20 +725,32 @@ Planted mid-inductor fault not counted as caught
    level 16 and at slow_hot the faulted sweep ends at 9.96 dBm of drive,
    short of 6 dB past its input 1 dB point (10.16 dBm). Third attempt: the
    staircase keeps its 20 levels of 2.35 dB but starts its large-signal
-   part at -23 dBm instead of -30 dBm, so that it ends at +17 dBm
-   available instead of +10 dBm. The levels it gave up lay 20 dB or more
-   under every corner's input 1 dB point. All five faulted sweeps now give
-   a value, and four of them fail the row: swing ratio 0.76 (tt), 0.72
-   (slow_hot), 0.83 (slow_cold), 0.61 (fast_hot) and 0.57 (fast_cold). The
-   product's sweeps kept every row (op1db, gap, PAE, back-off current and
-   swing ratio moved by at most 0.03 dB, 0.1% and 0.01), with Psat read up
-   to 0.02 dB higher; the project rows peak_current_per_emitter and
-   peak_vce are read at the Psat level, which now lies deeper in
-   overdrive (see "Peak current and Vce through Psat"). The overdrive bench
-   stays at +10 dBm, 6 dB or more past the input 1 dB point.
+   part higher, so that it reaches further. Starting at -23 dBm (top at
+   +17 dBm), all five faulted sweeps gave a value with rsense at 40 ohm,
+   four of them out of the window (0.76 at tt, 0.72 at slow_hot, 0.83 at
+   slow_cold, 0.61 at fast_hot, 0.57 at fast_cold), and the product kept
+   every row; but in the whole CI run after the bias changes of "vb_high
+   moving under overdrive" and "Bias loops ringing after a load step", the
+   faulted sweeps at fast_hot and fast_cold stopped at the +17 dBm level
+   (timestep too small in D0 and in the stack's reference). Starting at
+   -27.5 dBm (top at +12.45 dBm, 9 dB or more past every corner's input
+   1 dB point on the product), the faulted sweeps at slow_hot (0.72) and
+   fast_hot (0.61) give a value, but at fast_cold the bias supply current
+   moves 1.04% within level 15, as it did with rzero at 1k and 3k. The
+   product's sweep at fast_cold moves 0.96% within a level there: the
+   bias supply current rises for about 0.2 ns after each step of the
+   drive and decays over the rest of the level, and a larger damping
+   resistor on the bias supply decap (10 and 14 ohm instead of 5) made it
+   worse (1.15 to 1.19%). Which base network draws that transient is not
+   found yet; the fault stands in signoff/pending. At slow_hot and
+   fast_cold the product's rows moved by at most 0.03 dB, 0.03% and 0.01
+   with the new staircase; peak_current_per_emitter and
+   peak_vce are read at the Psat level. The overdrive bench stays at
+   +10 dBm.
 :Run: ``signoff run signoff/jelpa.toml`` (faults check, fault
    mid_inductor_ten_times); ``signoff sim signoff/jelpa.toml psweep`` at
-   every corner, on the product and on a copy with the patch applied.
+   every corner on the product and on a copy with the patch applied, and at
+   fast_cold with rdamp_vcc at 10 and 14 ohm and rzero at 1k and 3k.
 
 Crossed corners
 ---------------
