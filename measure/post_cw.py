@@ -1,17 +1,16 @@
-"""Post of the CW bench: output power after 0.5 ns and after 30 ns."""
+"""Post of the CW bench: output power after one staircase level and after 30 ns."""
 
 import os
 import sys
 
-
 from measure import MeasureError
+from measure.post_psweep import HOLD as STAIRCASE_HOLD
 from measure.records import print_figure, read_table, run_folder, run_post
 from measure.tones import dbm, phasor
 
 FREQUENCY = 135e9
 LOAD_OHM = 100.0
 START = 0.1e-9
-STAIRCASE_HOLD = 0.5e-9
 
 
 def output_dbm(time, output, stop):
