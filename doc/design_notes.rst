@@ -665,14 +665,14 @@ Peak current and Vce through Psat
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: Project rows peak_current_per_emitter (limit 2.25 mA) and
-   peak_vce (limit 2.0 V) are missed at every corner: 6.32 to 7.76 mA per
-   emitter (tt, fast_hot) and 2.29 to 3.06 V (slow_cold, fast_cold), read
-   from the terminal straps up to the end of the Psat level of the
-   staircase that reaches +17 dBm. Per row at tt: D0 6.32 mA and 2.52 V,
-   D1 4.83 mA and 2.42 V, D2 4.57 mA and 2.19 V, D3 3.58 mA and 1.80 V,
-   the stack 4.67 mA and 2.27 V (lower) and 4.49 mA and 2.33 V (upper). At
-   slow_hot the stack (2.92 mA, 1.75 V and 2.00 V) and D3 (2.19 mA,
-   1.60 V) come closest.
+   peak_vce (limit 2.0 V) are missed at every corner: 6.65 to 7.52 mA per
+   emitter (slow_cold, fast_cold) and 2.29 to 3.08 V (slow_cold,
+   fast_cold), read from the terminal straps up to the end of the Psat
+   level (CI run of commit b0c129d). Per row at tt: D0 7.04 mA and 2.51 V,
+   D1 5.01 mA and 2.42 V, D2 4.68 mA and 2.19 V, D3 3.63 mA and 1.79 V,
+   the stack 4.67 mA and 2.27 V (lower) and 4.45 mA and 2.33 V (upper). At
+   slow_hot the stack (2.92 mA, 1.76 V and 1.99 V) and D3 (2.19 mA,
+   1.59 V) come closest.
 :Cause: Three parts. (1) The collector terminal carries the device's own
    displacement current besides its transport current. An npn13G2 of
    nx=10 has about 27 fF at its collector (npn13G2 at 135 GHz, collector
@@ -684,8 +684,8 @@ Peak current and Vce through Psat
    review, R23); at fast_cold, where the gain is highest, its lower and
    upper devices peak at 3.06 and 2.45 V. (3) D0,
    the class-AB input stage on 4 emitters a side, passes the input current
-   itself; at the Psat level the drive lies 14 to 17 dB past the input
-   1 dB point and D0's own gain has fallen by 6 dB.
+   itself; at the Psat level the drive lies 8 to 10 dB past the input
+   1 dB point, and at slow_hot D0's own gain has fallen by about 4 dB.
 :Fix: Three attempts, none kept beyond the second. The first is the first
    cut's entry "Driver chain compresses before the output stack". The
    second is the redesign to the plan's sizes: D3 on 40 emitters a side

@@ -43,32 +43,32 @@ run follows them at the end of its output.
 | function (dB) | at least 9 | 19.5 | 10.7 | 16 | 19.2 | 21.1 | met |
 | gain (dB) | at least 9 | 19.3 | 11.3 | 16.4 | 18.3 | 20.2 | met |
 | gain_mismatch (dB) | at least 9 | 17.1 (least of 10) |  |  |  |  | met |
-| stability_k | at least 1 | 5755 | 9925 | 8307 | 3383 | 2261 | met |
+| stability_k | at least 1 | 5756 | 9929 | 8308 | 3383 | 2261 | met |
 | stability_delta | at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
-| quiet (mV) | at most 1 | 0.0137 | 0.0082 | 0.011 | 0.0171 | 0.0225 | met |
-| op1db (dBm) | at least 10 | 16.5 | 12.5 | 14.7 | 17.6 | 17.6 | met |
-| compression_gap (dB) | at most 1.5 | 0.572 | 1.01 | 1.12 | 0.217 | 0.165 | met |
-| pae_op1db (%) | at least 5 | 11.3 | 5.2 | 8.95 | 10.6 | 11.9 | met |
-| backoff_current | at most 0.85 | 0.389 | 0.53 | 0.447 | 0.375 | 0.321 | met |
+| quiet (mV) | at most 1 | 0.0138 | 0.00826 | 0.0111 | 0.0173 | 0.0224 | met |
+| op1db (dBm) | at least 10 | 16.5 | 12.5 | 14.8 | 17.6 | 17.6 | met |
+| compression_gap (dB) | at most 1.5 | 0.576 | 1.06 | 1.13 | 0.218 | 0.17 | met |
+| pae_op1db (%) | at least 5 | 11.3 | 5.19 | 8.95 | 10.7 | 11.8 | met |
+| backoff_current | at most 0.85 | 0.388 | 0.529 | 0.446 | 0.374 | 0.321 | met |
 | swing_ratio | at least 0.8, at most 1.25 | 1.12 | 1.01 | 1.22 | 0.856 | 0.844 | met |
-| quiescent_power (mW) | at most 130 | 124.3 |  |  |  |  | met |
+| quiescent_power (mW) | at most 130 | 124.5 |  |  |  |  | met |
 | model_agreement (dB) | at most 0.5 |  |  |  |  |  | not built |
-| op1db_stretch (dBm) | stretch, at least 12 | 16.5 | 12.5 | 14.7 | 17.6 | 17.6 | printed |
-| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.572 | 1.01 | 1.12 | 0.217 | 0.165 | printed |
-| peak_current_per_emitter (mA) | project, at most 2.25 | 6.36 | 6.29 | 6.64 | 6.95 | 7.49 | open |
-| peak_vce (V) | project, at most 2 | 2.51 | 2.15 | 2.29 | 2.87 | 3.07 | open |
-| vce_imbalance (V) | project, at most 0.03 | 0.0428 | 0.0974 | 0.0759 | 0.0096 | 0.0173 | open |
-| quiet_internal (mV) | project, at most 1 | 0.117 | 0.0769 | 0.0995 | 0.141 | 0.141 | met |
-| startup_current (mA) | project, at least 15 | 15.7 | 18.5 | 13.2 | 18.8 | 13.4 | open |
-| startup_settled (mV) | project, at most 2 | 0.715 | 0.224 | 0.312 | 0.765 | 0.886 | met |
-| bias_drift (mV) | project, at most 20 | 19.9 | 23.3 | 19.1 | 11.1 | 2.25 | met |
-| bias_ring_ratio | project, at most 0.25 |  |  |  |  |  | open |
-| stability_k_leads_doubled | project, at least 1 | 1207 | 1828 | 1625 | 909.7 | 615.4 | met |
+| op1db_stretch (dBm) | stretch, at least 12 | 16.5 | 12.5 | 14.8 | 17.6 | 17.6 | printed |
+| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.576 | 1.06 | 1.13 | 0.218 | 0.17 | printed |
+| peak_current_per_emitter (mA) | project, at most 2.25 | 7.04 | 6.68 | 6.65 | 7 | 7.52 | open |
+| peak_vce (V) | project, at most 2 | 2.51 | 2.35 | 2.29 | 2.87 | 3.08 | open |
+| vce_imbalance (V) | project, at most 0.03 | 0.0415 | 0.0949 | 0.0722 | 0.0128 | 0.016 | open |
+| quiet_internal (mV) | project, at most 1 | 0.122 | 0.0788 | 0.105 | 0.149 | 0.143 | met |
+| startup_current (mA) | project, at least 15 | 15.9 | 18.4 | 13.2 | 19.2 | 13.7 | open |
+| startup_settled (mV) | project, at most 2 | 1.07 | 0.842 | 0.927 | 0.845 | 0.979 | met |
+| bias_drift (mV) | project, at most 20 | 12.2 | 13.8 | 11.8 | 6.06 | 2.27 | met |
+| bias_ring_ratio | project, at most 0.25 | 0.374 | 0.276 | 0.349 | 0.423 | 0.422 | open |
+| stability_k_leads_doubled | project, at least 1 | 1208 | 1829 | 1625 | 910.5 | 616.0 | met |
 | stability_delta_leads_doubled | project, at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
 | alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.92 | 0.949 | 0.95 | printed |
 | alpha_simulated | stretch, at least 0.85 | 0.772 | 0.706 | 0.735 | 0.787 | 0.805 | printed |
 | alpha_simulated_op1db | stretch, at least 0.85 | 0.776 | 0.723 | 0.752 | 0.777 | 0.793 | printed |
-| inductor_q | project, at least 14.9, at most 15.1 | 15.0 |  |  |  |  | met |
+| inductor_q | project, at least 14.9, at most 15.1 | 15 |  |  |  |  | met |
 | inductor_rdc (mohm) | project, at most 10 | 8 |  |  |  |  | met |
 
 | corner | process | vdd (output stage) | vdrv (drivers) | temperature |
@@ -81,20 +81,20 @@ run follows them at the end of its output.
 
 The amplifier meets every large-signal row of the specification at every
 corner on the schematic: the 1 dB point lies 0.2 to 1.1 dB under
-saturation, at 12.5 dBm at slow_hot and 14.7 to 17.6 dBm at the other
-corners, with 5.2 to 11.9% PAE there. Its gain is thinnest at slow_hot
+saturation, at 12.5 dBm at slow_hot and 14.8 to 17.6 dBm at the other
+corners, with 5.2 to 11.8% PAE there. Its gain is thinnest at slow_hot
 (11.3 dB of S21, 10.7 dB of tone gain) and at the crossing of slow HBTs
 with fast passives, outside the locked corners (9.10 dB of tone gain). It
-is stable inside and out: every
-interstage node rings down after a kick with every lead at twice its
-estimate. doc/design_notes.rst gives the stage ledger, the interface tables
+is stable inside and out: every interstage node rings down after a kick
+with every lead at twice its estimate. doc/design_notes.rst gives the
+stage ledger, the interface tables
 and every failure met on the way. Five of the project's own rows stay open
 after three recorded attempts each, with their analysis in signoff/pending.
 The peak-current and peak-Vce rows are read through Psat at the terminals,
 where each emitter's own collector capacitance carries 2.3 mA per volt of
 swing at 135 GHz, and the clamped stack passes them at its knee whatever
 its load line (design review, R23). The stack's DC split at oP1dB (row
-vce_imbalance) is off by up to 100 mV at the slow corners, because the
+vce_imbalance) is off by up to 95 mV at the slow corners, because the
 stack's current at oP1dB is five times its rest current. The stack's rest
 current falls to 13 mA at -20 C by design (row startup_current). The
 followers of vb_drv3 and vb_low ring after a small load step with a
@@ -111,8 +111,8 @@ does not count it as caught, and it stands in signoff/pending.
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
-The plot comes from `make plots` (schematic, tt), which runs the main job and
-draws its level table.
+The plot is the tt level table of the CI run of commit b0c129d (schematic),
+drawn by measure.plot; `make plots` runs the main job and draws it again.
 
 ## How the power sweep is measured
 
@@ -136,14 +136,14 @@ signal and at oP1dB, and names the row that compresses first.
 
 ## CI time
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 709626f with the
-specification's files beside it, an empty HOME, 8 cores) took 2,763 s, of
-which 2,714 s were sign-off simulation and checks, planted faults included,
+The last whole CI run (`.ci/run` in a fresh clone of commit b0c129d with the
+specification's files beside it, an empty HOME, 8 cores) took 2,206 s, of
+which 2,168 s were sign-off simulation and checks, planted faults included,
 and ended SIGNOFF OPEN. The results table above comes from that run's
 values.csv; the later commits change documents only. The overdrive bench
-(30 ns of drive) is the longest single simulation, about 25 minutes at the
-fast corners. CI prints its own total when it passes. A run pinned to two
-cores has not been made.
+(30 ns of drive) is the longest single simulation, about 25 to 30 minutes at
+the fast corners, and has 60 minutes before it times out. CI prints its own
+total when it passes. A run pinned to two cores has not been made.
 
 ## Quick start
 
