@@ -736,16 +736,16 @@ Planted mid-inductor fault not counted as caught
    -27.5 dBm (top at +12.45 dBm, 9 dB or more past every corner's input
    1 dB point on the product), the faulted sweeps at slow_hot (0.72) and
    fast_hot (0.61) give a value, but at fast_cold the bias supply current
-   moves 1.04% within level 15, as it did with rzero at 1k and 3k. The
+   moves 1.04% within level 15, as it did with rzero at 1k. The
    product's sweep at fast_cold moves 0.96% within a level there: the
    bias supply current rises for about 0.2 ns after each step of the
    drive and decays over the rest of the level, and a larger damping
    resistor on the bias supply decap (10 and 14 ohm instead of 5) made it
    worse (1.15 to 1.19%). Levels held 0.6 ns instead of 0.5 ns let every
-   faulted sweep settle and fail the row (0.75 at tt, 0.72 at slow_hot,
-   0.83 at slow_cold, 0.61 at fast_hot, 0.56 at fast_cold), but the
-   product's sweep at fast_cold then failed to settle (1.49% within
-   level 16): its bias supply current rings near 2 GHz, about the
+   faulted sweep settle, four of them out of the window (0.75 at tt, 0.72
+   at slow_hot, 0.83 at slow_cold, 0.61 at fast_hot, 0.56 at fast_cold),
+   but the product's sweep at fast_cold then failed to settle (1.49%
+   within level 16): its bias supply current rings near 2 GHz, about the
    resonance of the 0.5 nH supply feed with the bias's 10 pF decap, on top
    of the transient, and decaps of 30 and 100 pF behind 3 and 6 ohm made it
    worse (1.08 to 2.24%). The levels stay at 0.5 ns, and the fault stands in
@@ -758,7 +758,7 @@ Planted mid-inductor fault not counted as caught
 :Run: ``signoff run signoff/jelpa.toml`` (faults check, fault
    mid_inductor_ten_times); ``signoff sim signoff/jelpa.toml psweep`` at
    every corner on the product and on a copy with the patch applied, and at
-   fast_cold with rdamp_vcc at 10 and 14 ohm, rzero at 1k and 3k, cdec_vcc
+   fast_cold with rdamp_vcc at 10 and 14 ohm, rzero at 1k, cdec_vcc
    at 30 and 100 pF, and levels of 0.6 ns.
 
 Crossed corners
