@@ -122,7 +122,8 @@ xqss he vbm gnd gnd npn13G2 nx=1
 * that feed's whole drop at any beta. In the amplifier rsense is 30 ohm, about
 * a quarter of that: the level shifter centres the split at the oP1dB current
 * (row vce_imbalance), and each ohm of rsense lifts vb_high under overdrive
-* (row bias_drift, 23 mV at 40 ohm and 16 mV at 30 ohm at slow_hot).
+* (row bias_drift at slow_hot: 23 mV at 40 ohm, 16 mV at 30 ohm with rzero
+* at 1k, 14 mV at 30 ohm with rzero at 10k).
 xq1 g ae t1 gnd npn13G2 nx=1
 xq2 l2 be t2 gnd npn13G2 nx=1
 xre1 t1 tail1 gnd rppd w=1e-6 l={(rdegen-70)/260*1e-6} b=0
