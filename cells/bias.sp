@@ -1,7 +1,7 @@
 * Bias cell
 .subckt bias iref vcc gnd vb_drv0 vb_drv1 vb_drv2 vb_drv3 vb_low vb_high
-+ rwidlar=540 r_drv0=1152 r_drv1=206 r_drv2=183 r_drv3=531 r_low=249 units_flat=2
-+ rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=15.1k rb_low=10.2k
++ rwidlar=540 r_drv0=1152 r_drv1=206 r_drv2=183 r_drv3=546 r_low=210 units_flat=2
++ rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=4.53k rb_low=3.06k
 + rdiv=4.4k rsense=30 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=10k cmiller=1p cstart=0.5p
 + ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cdec_vcc=10p rdamp_vcc=5 cwire=2f
 
@@ -67,7 +67,7 @@ xcc2 x2 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
 xcd2 vb_drv2 d2 cap_cmim w={sqrt(cdec/1.5e-3)} l={sqrt(cdec/1.5e-3)}
 xrd2 d2 gnd gnd rppd w=2e-6 l={(rdamp-35)/129.6*1e-6} b=0
 
-* D3 reference, 6 units, 0.21 mA per emitter at tt
+* D3 reference, 6 units, 0.23 mA per emitter at tt (0.29 at slow_hot)
 * Its reference resistor is rsil, whose tc1 of 3.1e-3 per K lets the drop grow
 * faster than kT/q, so the density rises with temperature as the output stage's
 * clamp needs (0.18 mA per emitter at -20 C, 0.25 at 85 C).

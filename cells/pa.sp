@@ -9,10 +9,7 @@
 .param return={max(leadscale*3p, 0.01p)}
 
 * bias
-* r_drv3 sets D3 at about 0.23 mA per emitter at tt (0.29 at slow_hot), 1.2
-* times its former value, for 0.7 dB more gain at slow HBTs.
-xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias r_drv3=546 r_low=210
-+ rb_drv3=4.53k rb_low=3.06k
+xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias
 
 * Dropping resistors of 20, 16, 8 and 5 ohm (in mid0 to mid3) feed the
 * collectors of D0 to D3. They drop 0.1 to 0.2 V at oP1dB, less than the
