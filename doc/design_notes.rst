@@ -760,6 +760,14 @@ Planted mid-inductor fault not counted as caught
    every corner on the product and on a copy with the patch applied, and at
    fast_cold with rdamp_vcc at 10 and 14 ohm, rzero at 1k, cdec_vcc
    at 30 and 100 pF, and levels of 0.6 ns.
+:Fix (fifth attempt): The fault is aimed at row gain of the sparam bench,
+   a short small-signal run that it moves far, in place of the staircase.
+   With the patch applied, S21 reads 13.34 dB at tt and 5.74 dB at
+   slow_hot (product 19.3 and 11.3 dB), so row gain goes from pass to fail
+   at slow_hot. The settling of the product's own staircase at fast_cold
+   is unchanged and stays a margin of its own (design review, R39).
+:Run: ``signoff sim signoff/jelpa.toml sparam`` at tt and slow_hot on a
+   copy with the patch applied; the faults check of ``signoff run``.
 
 Crossed corners
 ---------------

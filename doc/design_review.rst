@@ -354,7 +354,7 @@ that checked it, and R31 from the budget recomputed with them.
 Changes after the redesign
 --------------------------
 
-Two changes to the plan came from block simulations of the redesign. They
+Four changes to the plan came from block simulations of the redesign (A1 to A4). They
 were checked by the runs named in their rows, not by a separate reading.
 
 .. list-table::
@@ -366,7 +366,7 @@ were checked by the runs named in their rows, not by a separate reading.
      - severity
      - fix
      - covered by
-   * - R32
+   * - A1
      - The plan holds the stack at 0.3 mA per emitter at every corner. The
        output stage alone then compresses softly at slow_cold (gap
        2.79 dB), because at -20 C the same current gives a much lower
@@ -379,7 +379,7 @@ were checked by the runs named in their rows, not by a separate reading.
        give.
      - Rows compression_gap and swing_ratio at every corner; quiescent bench
        (output-stage current) at every corner.
-   * - R33
+   * - A2
      - A divider of supply share 0.5 over two diodes cannot hold the stack
        split within 30 mV, because the drop on the 700 ohm upper feeds moves
        from 20 to 139 mV as beta runs from 1620 to 230 over the corners.
@@ -387,7 +387,7 @@ were checked by the runs named in their rows, not by a separate reading.
      - vb_high comes from a regulator whose reference is that divider and
        whose load sense adds part of the feed drop.
      - Project row vce_imbalance at every corner.
-   * - R34
+   * - A3
      - Drivers D1 and D2 at 0.26 to 0.35 mA per emitter run near class A
        at a modulation index of one well before the stack saturates, and
        their emitter returns (up to 2.4 ohm of metal) hold their clamp back,
@@ -399,7 +399,7 @@ were checked by the runs named in their rows, not by a separate reading.
        0.15 mA per emitter whose gain rises toward Psat.
      - Rows op1db, compression_gap and pae_op1db at every corner; the
        psweep post's stage ledger, r_in_ROW_ohm and load_line_ROW_ohm.
-   * - R35
+   * - A4
      - With oP1dB within 1 dB of Psat the stack's current at oP1dB is about
        five times its rest current, so the middle node falls about 110 mV;
        a vb_high regulator that senses the upper base current cannot follow
@@ -408,3 +408,142 @@ were checked by the runs named in their rows, not by a separate reading.
      - vb_high raised by kT/q ln(45/6) to centre the split; a vb_high that
        follows the stack current is not built.
      - Project row vce_imbalance at every corner (open).
+
+Third review
+------------
+
+The redesign was reviewed once it met every locked transistor row at every
+corner on the schematic in the staircase sweep. The review read the netlists
+and the CI records, ran two held runs at slow_hot, and drew one npn13G2 of
+Nx=10, a cmim and an rppd with klayout.db through the kit's DRC and
+signoff's LVS and extraction. A further reading by hand calculation gave
+R40 to R44, each checked against the netlists before it was taken. Rows
+whose cover comes with the drawn core or the model say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R32
+     - At slow_hot the staircase reads oP1dB 12.48 dBm at 5.19% PAE, but
+       held for 30 ns the amplifier's 1 dB point is about 11.8 dBm at about
+       4.7%, under the 5% limit. Each 0.5 ns level is a tenth of the HBT's
+       5 ns thermal constant.
+     - serious
+     - A held bench joins CI at slow_hot, and the PAE margin is found on the
+       schematic before the core is drawn, against targets on the held
+       figures.
+     - Bench cw, rows cw_op1db and cw_pae_op1db at slow_hot; ``make cw-tt``
+       and ``make sweep-held``.
+   * - R33
+     - Row peak_current_per_emitter read the collector terminal current,
+       which carries the displacement current of the device's own collector
+       capacitance (2.3 mA per emitter per volt of swing at 135 GHz), while
+       its limit is the card's ikf, a bound on the transport current.
+     - serious
+     - The row reads each device's transport current. Power, stage gains
+       and load lines stay on terminal currents.
+     - A psweep post test on a record whose terminal current carries a known
+       displacement current; row peak_current_per_emitter.
+   * - R34
+     - The mid-inductor fault reran the 10 ns staircase at every corner. One
+       clean-clone run stopped at tt (timestep too small) and another failed
+       the settling test at fast_cold, so the fault counted as no catch.
+     - serious
+     - The fault is caught by row gain of the short sparam bench: the
+       unresonated mid node takes S21 to 5.74 dB at slow_hot.
+     - The faults check of ``signoff run``.
+   * - R35
+     - Three Nx=10 devices side by side put the farthest lower base about
+       25 um from the tie on the axis, about 10 pH, twice the strap at which
+       the tied stack rings at fast_cold. Capacitance extraction cannot see
+       it.
+     - serious
+     - Base rails along the axis, tied by short straps, each within half its
+       tolerance; every strap that a stage's stability depends on is
+       estimated from its drawn geometry.
+     - With the drawn core: the layout note's strap table and quiet_internal
+       with the leads doubled.
+   * - R36
+     - The 15.5 pH mid-node inductor resonates about 90 fF, so 10 fF of
+       wiring moves the resonance about 5% and the swing ratio with it.
+     - minor
+     - Upper devices drawn directly over the lower ones; match_out retuned
+       for the extracted capacitance.
+     - With the drawn core: rows swing_ratio and gain, extracted.
+   * - R37
+     - The overdrive bench ran 20 to 30 minutes at four corners against 6.5
+       at slow_hot, and CI took 1,659 s in a clean clone.
+     - minor
+     - The cause is found from ngspice's step and iteration counts and
+       mended in the bench or the circuit, never by a larger step or a
+       shorter record.
+     - CI's printed time; design notes, "Overdrive bench run time".
+   * - R38
+     - A model whose AM-AM law only compresses (Rapp's) cannot fit the
+       class-AB D0, which gains 1.6 dB from small signal to oP1dB at
+       slow_hot.
+     - serious
+     - An AM-AM law that can expand before it compresses.
+     - With the model: a fit test on a block that expands then compresses;
+       row model_agreement.
+   * - R39
+     - The product's own staircase at fast_cold moves its bias supply
+       current 0.96% within a level against the 1% settling test, because
+       the bias followers ring at 100 to 150 MHz.
+     - minor
+     - If the extracted core tips it over, the loops are damped first,
+       never the test.
+     - With the drawn core: psweep at fast_cold, extracted.
+   * - R40
+     - The stack's 10 mohm straps are ideal elements that LVS refuses, the
+       posts and the alpha bench read probes inside the stack, and the bias
+       values set on its instance in pa.sp vanish with a drawn cell, which
+       takes no parameters.
+     - serious
+     - Straps at the pa level on the stack's ports, with the lower
+       collectors and upper emitters as their own ports; every bias value
+       in cells/bias.sp.
+     - One psweep and one alpha run at tt before and after the move (design
+       notes, "Stack straps at the pa level"); with the drawn core, LVS of
+       stack and bias.
+   * - R41
+     - C_b with its 10 pH return acts as about 64 fF, and the swing ratio
+       moves about 0.07 per pH of the loop, which leaves about +0.4 pH of
+       room in the 0.8 to 1.25 window.
+     - serious
+     - The whole C_b loop is carried as an inductor in pa.sp from the drawn
+       geometry, with one C_b beside each upper device.
+     - With the drawn core: swing_ratio at 0.4 and 0.5 pH per um at
+       slow_cold and fast_cold.
+   * - R42
+     - The 0.6 points of held PAE missing at slow_hot cannot come from
+       match_out (about 0.86 of its 1.15 dB is the upper collector's own
+       capacitance) or from the class-A drivers, which droop first.
+     - serious
+     - A ledger at the held 1 dB point at slow_hot, with the clamped rows
+       and the self-heating as levers.
+     - Design notes, "Held ledger at slow_hot"; rows cw_op1db and
+       cw_pae_op1db.
+   * - R43
+     - A drawn copy is evaluated on its own where an m-copy is evaluated
+       once, so every amplifier bench may cost up to twice as much with the
+       extracted core.
+     - serious
+     - One extracted psweep and one held run are timed before they join CI;
+       copies that share a mismatch draw are drawn as one multi-finger
+       device where no row needs their mismatch.
+     - With the drawn core: CI's printed time.
+   * - R44
+     - A model fitted and compared on 0.5 ns staircases stands in for held
+       records, where the staircase is 0.7 dB optimistic at slow_hot.
+     - serious
+     - The model carries a first-order thermal lag of about 5 ns on its
+       dissipated power, fitted from the held bench.
+     - With the model: rows against the staircase at every corner and
+       against the held bench at slow_hot.
