@@ -769,6 +769,53 @@ Planted mid-inductor fault not counted as caught
 :Run: ``signoff sim signoff/jelpa.toml sparam`` at tt and slow_hot on a
    copy with the patch applied; the faults check of ``signoff run``.
 
+Overdrive bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The overdrive bench (31.1 ns at a 0.3 ps step) took 20 to 30
+   minutes at tt, slow_cold, fast_hot and fast_cold under CI load, against
+   6.5 at slow_hot.
+:Cause: ngspice's own counts (``rusage all``) on a 2.6 ns copy of the
+   bench with the same step and drive, the last 1.5 ns driven at
+   +10 dBm, show that the time goes into rejected time points and
+   iterations, and that they follow how far D3 and the stack's lower
+   device are driven into saturation at the bottom of their swing. At
+   slow_hot the drive stays near the knee and the step stays at its
+   0.3 ps bound. At the other corners the amplifier's higher gain puts the
+   same drive 11 to 13 dB past its input 1 dB point. The collectors of D1,
+   D3 and the lower device then fall to or below 0 V with their bases at
+   about 0.8 V, and the steps shrink where they do (twice a period, once
+   for each side).
+
+   ==========  ========  ========  ==========  ========  ==============================
+   corner      accepted  rejected  iterations  CPU (s)   least collector (V):
+                                                         D1, D3, stack lower
+   ==========  ========  ========  ==========  ========  ==============================
+   slow_hot    8736      9         34227       34        0.09, 0.43, 0.32
+   slow_cold   9318      651       59630       58        0.05, 0.18, 0.06
+   tt          10553     2716      59555       53        -0.05, 0.01, -0.14
+   fast_hot    11532     3130      69043       75        -0.14, -0.09, -0.33
+   fast_cold   13261     4458      100935      92        -0.09, -0.21, -0.34
+   ==========  ========  ========  ==========  ========  ==============================
+
+   Two other causes were ruled out at tt and fast_cold. The 2f common mode
+   on vb_low, which swings 0.33 V at tt and 0.76 V at fast_cold, is not it:
+   a 10 pF ideal decap on vb_low flattened it and left 4180 rejected points
+   at fast_cold (4458 without). Nor is the lower-base damping resistor
+   (rlowdamp at 1 ohm: 2724 rejected at tt). Lowering the drive to +4 dBm
+   left 2500 rejected points at tt, because the stages already saturate
+   there.
+:Fix: None in this issue's runs. The stiffness is the stack's and D3's
+   hard saturation through Psat, the same swing that leaves peak_vce open
+   (the lower device takes the larger share of the swing at the fast
+   corners, where the swing ratio is 0.84 to 0.86). A drive set past each
+   corner's own 1 dB point would shorten the runs but ease row bias_drift at
+   the fast corners, and a larger step or a shorter record would change the
+   figure, so neither was taken. The bench keeps minutes = 60.
+:Run: ``signoff sim`` of a 2.6 ns copy of benches/overdrive.sp with
+   ``rusage all`` at every corner, and at tt and fast_cold with the
+   variants named above (development copies, not kept in the project).
+
 Crossed corners
 ---------------
 
