@@ -805,7 +805,7 @@ Overdrive bench run time
    (rlowdamp at 1 ohm: 2724 rejected at tt). Lowering the drive to +4 dBm
    left 2500 rejected points at tt, because the stages already saturate
    there.
-:Fix: None in this issue's runs. The stiffness is the stack's and D3's
+:Fix: Not mended yet. The stiffness is the stack's and D3's
    hard saturation through Psat, the same swing that leaves peak_vce open
    (the lower device takes the larger share of the swing at the fast
    corners, where the swing ratio is 0.84 to 0.86). A drive set past each
