@@ -12,7 +12,7 @@ CROSSED := slow_cold_high fast_hot_low hbt_slow_passives_fast hbt_fast_passives_
 # The posts that signoff starts as python3 must find the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sweep test sweep-full sweep-cw stability-sweep crossed mag plots clean
+.PHONY: setup sweep test sweep-full cw-tt sweep-cw stability-sweep crossed mag plots clean
 
 # Python packages of the measurement code, in the project's virtual environment
 setup: build/setup.stamp
@@ -57,9 +57,16 @@ sweep-full: setup
 	  $(PYTHON) -m measure.table $(SIM).psweep/spec/psweep/$$corner/levels.csv || exit 1; \
 	done
 
-# oP1dB level held 30 ns against the staircase
+# Held bench at tt, outside sign-off, printed as a table of the held levels
+# As in sweep, a missed row still leaves a table; a failed run leaves none.
+cw-tt: setup
+	-$(SIGNOFF) sim signoff/jelpa.toml cw --corner tt
+	$(PYTHON) -m measure.table $(SIM).cw/spec/cw/tt/held/levels.csv
+
+# Every staircase level held at slow_hot (about an hour)
 sweep-cw: setup
-	$(SIGNOFF) sim sweeps/sweeps.toml cw --corner tt
+	-$(SIGNOFF) sim sweeps/sweeps.toml cw_full --corner slow_hot
+	$(PYTHON) -m measure.table build/signoff/sweeps.sim.cw_full/spec/cw_full/slow_hot/held/levels.csv
 
 # sparam with the lead inductances at zero, the estimate and twice it
 # A missed K row still prints its figures; a run that printed no k_min failed.

@@ -38,11 +38,16 @@ def terminal(columns, row, side):
     return emitter, collector
 
 
-def analyse(time, columns, rows, supply_volts):
-    """Turn a staircase record into a table of per-level figures, settled or failed."""
-    if time[-1] < START + LEVELS * HOLD - 1e-12:
+def analyse(time, columns, rows, supply_volts, windows=None):
+    """Turn a staircase record into a table of per-level figures, settled or failed.
+
+    windows gives the (start, stop) read at each level, by default the last
+    ten periods of each staircase level.
+    """
+    if windows is None:
+        windows = level_windows(START, LEVELS, HOLD, FREQUENCY)
+    if time[-1] < windows[-1][1] - 1e-12:
         raise MeasureError(f"the record ends at {time[-1]:.3e} s, before the last level")
-    windows = level_windows(START, LEVELS, HOLD, FREQUENCY)
 
     def tone(vector, window):
         return phasor(time, vector, window[0], window[1], FREQUENCY)
@@ -70,7 +75,8 @@ def analyse(time, columns, rows, supply_volts):
         level["pdc_w"] = sum(-supply_volts[name] * average(columns[vector], window)
                              for name, vector in SUPPLIES.items())
         level["pdc_w"] += average(columns["v(iref)"] * columns["i(viref)"], window)
-        level["i_bias_a"] = -average(columns[SUPPLIES["bias"]], window)
+        for name, vector in SUPPLIES.items():
+            level[f"i_{name}_a"] = -average(columns[vector], window)
         for row in rows:
             level[f"i_{row.name}_a"] = average(collector_dc[row.name], window)
             level[f"p_in_{row.name}_w"] = 0.0

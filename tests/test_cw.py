@@ -1,0 +1,140 @@
+"""Held bench: 1 dB point, supply currents and its deck."""
+
+import os
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, write_record
+from measure import MeasureError
+from measure.cw import (HELD_RECORD, STAIRCASE_DECK, held_deck, held_figures, held_point, held_stops, inline_includes,
+                        read_held)
+from measure.records import run_post
+
+FREQUENCY = 135e9
+FIRST = 0.3e-9
+FOLLOWING = 0.2e-9
+PERIODS = 20
+VOLTS = {"output": 2.4, "driver": 1.45, "bias": 2.4}
+GAIN_DB = 11.0
+SATURATION_V = 4.0
+SMOOTHNESS = 2.0
+OUTPUT_MA = (20.0, 40.0, 60.0, 80.0, 100.0)
+DRIVER_MA = (100.0, 105.0, 110.0, 115.0, 120.0)
+BIAS_MA = 2.5
+
+
+def output_amplitude(drive):
+    """Rapp limiter of the differential output amplitude."""
+    linear = 10 ** (GAIN_DB / 20) * drive
+    return linear / (1 + (linear / SATURATION_V) ** (2 * SMOOTHNESS)) ** (1 / (2 * SMOOTHNESS))
+
+
+def input_1db_dbm():
+    """Available (and delivered) input power where the limiter is 1 dB down, by bisection."""
+    low, high = 1e-3, 10.0
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if 20 * np.log10(output_amplitude(middle) / middle) > GAIN_DB - 1:
+            low = middle
+        else:
+            high = middle
+    # Matched 50 ohm sides: the differential input amplitude is half the open-circuit one
+    return 10 * np.log10(middle ** 2 / 200) + 30
+
+
+def held_record(folder, driver_scale=1.0):
+    """Write a held record of five levels about the limiter's 1 dB point."""
+    point = input_1db_dbm()
+    levels = point + np.array([-2.0, -1.25, -0.5, 0.25, 1.0])
+    stops = held_stops(len(levels), FIRST, FOLLOWING)
+    time = np.arange(0, stops[-1] + 1e-12, 1 / (32 * FREQUENCY))
+    index = np.searchsorted(stops, time)
+    index = np.minimum(index, len(levels) - 1)
+    source = np.sqrt(200 * 10 ** ((levels - 30) / 10))[index]
+    carrier = np.sin(2 * np.pi * FREQUENCY * time)
+    output = output_amplitude(source) * carrier
+    columns = {
+        "v(sourcep)": source * carrier, "v(sourcen)": -source * carrier,
+        "v(inp)": 0.5 * source * carrier, "v(inn)": -0.5 * source * carrier,
+        "v(outp)": 0.5 * output, "v(outn)": -0.5 * output,
+        "v(iref)": np.full(time.size, 0.8), "i(viref)": np.full(time.size, 1e-4),
+        "i(vout)": -1e-3 * np.array(OUTPUT_MA)[index],
+        "i(vdrive)": -1e-3 * driver_scale * np.array(DRIVER_MA)[index],
+        "i(vbias)": np.full(time.size, -1e-3 * BIAS_MA),
+    }
+    write_record(os.path.join(folder, HELD_RECORD), "time", columns, time)
+    return point, levels
+
+
+def figures_of(folder):
+    table, available = read_held(folder, 5, VOLTS, FIRST, FOLLOWING, PERIODS)
+    return held_figures(table, GAIN_DB), available
+
+
+def test_known_compression(case_folder):
+    print("the 1 dB point of a Rapp limiter must be found within 0.05 dB")
+    point, levels = held_record(case_folder)
+    figures, available = figures_of(case_folder)
+    assert available == pytest.approx(levels, abs=0.05)
+    assert figures["ip1db_dbm"] == pytest.approx(point, abs=0.05)
+    assert figures["op1db_dbm"] == pytest.approx(point + GAIN_DB - 1, abs=0.05)
+    assert figures["i_bias_ma"] == pytest.approx(BIAS_MA, rel=1e-6)
+    assert OUTPUT_MA[1] < figures["i_output_ma"] < OUTPUT_MA[3]
+    assert figures["gain_1_db"] > GAIN_DB - 1 > figures["gain_5_db"]
+
+
+def test_doubled_driver_current(case_folder):
+    print("twice the driver current must read twice, with less PAE")
+    held_record(case_folder)
+    plain, _ = figures_of(case_folder)
+    held_record(case_folder, driver_scale=2.0)
+    doubled, _ = figures_of(case_folder)
+    assert doubled["i_driver_ma"] == pytest.approx(2 * plain["i_driver_ma"], rel=1e-6)
+    assert doubled["i_output_ma"] == pytest.approx(plain["i_output_ma"], rel=1e-6)
+    assert doubled["pdc_op1db_mw"] - plain["pdc_op1db_mw"] == pytest.approx(
+        VOLTS["driver"] * plain["i_driver_ma"], rel=1e-6)
+    assert doubled["pae_op1db_pct"] < 0.8 * plain["pae_op1db_pct"]
+
+
+def test_garbled_record_fails(case_folder):
+    held_record(case_folder)
+    path = os.path.join(case_folder, HELD_RECORD)
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(MeasureError, match="unparsed"):
+        figures_of(case_folder)
+
+
+def test_missing_record_exits_non_zero(case_folder):
+    print("a missing record must end the bench with exit code 1")
+    with pytest.raises(SystemExit) as raised:
+        run_post(lambda: figures_of(case_folder), "cw")
+    assert raised.value.code == 1
+
+
+def test_unbracketed_levels_fail():
+    pin = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="already compressed"):
+        held_point(pin, pin + 9.5, 11.0)
+    with pytest.raises(MeasureError, match="never compress"):
+        held_point(pin, pin + 10.5, 11.0)
+
+
+def test_held_deck_from_the_staircase():
+    print("the held deck must keep the staircase's circuit and change only its drive, length and saves")
+    with open(os.path.join(ROOT, STAIRCASE_DECK)) as handle:
+        staircase = inline_includes(handle.read(), ROOT)
+    deck = held_deck(staircase, [0.0, 1.0, 2.0])
+    assert "tran 0.1p 30.1n 0 0.2p" in deck
+    assert "20100p 0.447214 20110p 0.501782" in deck
+    assert f"wrdata {HELD_RECORD} " in deck
+    assert "xpa.xd0" not in deck.split(".control")[-1]
+    circuit = [line for line in staircase.split(".control")[0].splitlines() if not line.startswith(("*", "+"))]
+    kept = [line for line in circuit if not line.startswith("venvelope")]
+    assert all(line in deck for line in kept)
+    with pytest.raises(MeasureError, match="venvelope"):
+        held_deck(staircase.replace("venvelope", "vdrive2"), [0.0])

@@ -171,7 +171,8 @@ Other targets:
 | `make stability-sweep` | sparam with the lead and ground-return inductances at zero, at the estimate and at twice the estimate (tt); fails when a run prints no K |
 | `make crossed` | quiescent, tone and sparam at the four crossed corners of sweeps/crossed.toml |
 | `make mag` | one-stage MAG and U of a driver side and a stack side at tt and slow_hot |
-| `make sweep-cw` | the staircase's 1 dB level held for 30 ns |
+| `make cw-tt` | the held bench at tt: five levels about the 1 dB point, the first held 20 ns and each next 5 ns, printed as a table |
+| `make sweep-cw` | every staircase level held at slow_hot, the first 20 ns and each next 5 ns, printed as a table (about an hour) |
 | `make plots` | the main job, then doc/psweep_tt.png from its level table |
 
 CI runs `.ci/run`, which checks for ngspice 45, the kit and `signoff`,
