@@ -803,13 +803,67 @@ before the D2 and D3 dropping resistors went to 8 and 5 ohm, which moves
 small-signal figures by about 0.1 dB. Quiescent power is only bounded at tt; the
 crossings with hot, low-resistance references draw up to 148 mW.
 
-Staircase against CW
---------------------
+Held (CW) bench
+---------------
 
 The psweep staircase holds each level for 0.5 ns, about a tenth of the
-npn13G2 thermal time constant, so its figures are staircase figures.
-``make sweep-cw`` holds the psweep level just past the input 1 dB point at tt
-for 30 ns. On the first cut (-9.37 dBm available) its output power after
-30 ns was 1.857 dBm against 1.808 dBm after 0.5 ns, a difference of 0.05 dB
-(schematic, tt). The bench now holds the redesigned amplifier's level
-(-13.53 dBm available), and has not been run on it yet.
+npn13G2 thermal time constant (about 5 ns), so its figures are staircase
+figures. Bench cw judges the amplifier held. It runs the staircase first,
+then holds five levels of available power from 1 dB under the staircase's
+input 1 dB point to 2 dB over it, in steps of 0.75 dB, the first for 20 ns
+and each next one for 5 ns. The held oP1dB is read against the staircase's
+small-signal gain, and PAE and the supply currents there come from the held
+record. Rows cw_op1db (at least 10 dBm) and cw_pae_op1db (at least 5%) read
+it at slow_hot, where the staircase's figures are lowest.
+
+The table gives both at their 1 dB points (schematic). The currents are the
+DC of each supply: vout for the output stage, vdrive for the drivers and
+vbias for the bias.
+
+=============================  ==========  ==========  ==========  ==========
+figure                         slow_hot    slow_hot    tt          tt
+                               staircase   held        staircase   held
+=============================  ==========  ==========  ==========  ==========
+small-signal gain (dB)         10.74       10.74       19.62       19.62
+input 1 dB point (dBm)         2.74        3.54        -2.15       -1.96
+oP1dB (dBm)                    12.48       13.28       16.47       16.66
+PAE at oP1dB (%)               5.19        5.85        11.26       11.48
+DC power at oP1dB (mW)         302.8       324.3       385.1       397.5
+output-stage supply (mA)       54.7        61.0        81.5        86.0
+driver supply (mA)             113.3       117.2       116.5       117.0
+bias supply (mA)               2.98        3.26        2.57        2.70
+=============================  ==========  ==========  ==========  ==========
+
+Held, the amplifier compresses later than in the staircase and draws more DC,
+and its PAE at the 1 dB point is higher. At one held level the output and
+the DC rise together and settle within about 15 ns. At slow_hot, from
+0.77 dBm available, the output was 10.83 dBm after 1 ns and 11.84 dBm after
+20 ns, while the output-stage current rose from 45.0 to 51.5 mA, the driver
+supply from 96.7 to 100.8 mA and the bias supply from 2.74 to 3.02 mA. The
+output moved 0.01 dB over the last 5 ns of the first level and at most
+0.01 dB over the last nanosecond of each next level. A first run whose
+levels lay 1 dB lower (from 2 dB under the staircase's point to 1 dB over
+it) gave 13.29 dBm and 5.86% at slow_hot and 16.67 dBm and 11.52% at tt.
+
+``make sweep-cw`` holds every level of the staircase at slow_hot, the first
+for 20 ns and each next one for 5 ns. It gave an oP1dB of 13.24 dBm with a
+PAE of 5.77% there, and a Psat of 13.72 dBm, so the gap is 0.48 dB against
+the staircase's 1.06 dB. The held gain rises to 11.36 dB at -1.7 dBm
+available, 0.62 dB over small signal, before it compresses. Its levels lie
+2.35 dB apart, so read the 1 dB point from bench cw, whose levels lie
+0.75 dB apart around it.
+
+=========================================================  ============
+run                                                        CPU (min)
+=========================================================  ============
+``signoff sim signoff/jelpa.toml cw --corner slow_hot``    17.6
+``make cw-tt``                                             20.6
+``make sweep-cw``                                          36.4
+=========================================================  ============
+
+The staircase takes 3 to 4 minutes of each run, and the held deck the rest.
+The held deck saves only the ports and supplies. The slow_hot decks print
+"The temperature limiting function received NaN" once; the bench prints no
+figure that is not finite. Like every SG13G2 transient, the held deck uses
+method=gear from benches/psweep.sp, because it can otherwise stop with
+"timestep too small".

@@ -134,6 +134,23 @@ oP1dB and at Psat (its stage ledger), each row's emitter resistance and the
 parallel resistance of its collector's network (its load line) at small
 signal and at oP1dB, and names the row that compresses first.
 
+## How the held bench is measured
+
+The held bench (cw) runs the power sweep's staircase first, to find its
+small-signal gain and the available power at its input 1 dB point. It then
+holds the amplifier at five levels of available power, from 1 dB under that
+point to 2 dB over it in steps of 0.75 dB, the first for 20 ns (four
+thermal time constants of npn13G2) and each next one for 5 ns. Its deck is
+generated from benches/psweep.sp with only the envelope, the length of the
+transient and the saved vectors changed, so the circuit, supplies, source and
+load stay those of the sweep. Each level is read by DFT over its last
+134 periods (about 1 ns), and the same settling test as the sweep's applies
+between the halves of that window. The held oP1dB is the output power where
+the held gain falls 1 dB below the staircase's small-signal gain,
+interpolated between the held levels as in the sweep, and PAE, DC power and
+each supply's current there come from the held record. The bench fails when
+the levels do not bracket that point.
+
 ## CI time
 
 The last whole CI run (`.ci/run` in a fresh clone of commit b0c129d with the
