@@ -21,13 +21,14 @@ SOURCE_OHM = 50.0
 FIRST_HOLD = 20e-9
 NEXT_HOLD = 5e-9
 EDGE = 10e-12
+# About 1 ns, an even count so that the settling test's halves are whole periods
 WINDOW_PERIODS = 134
 HELD_RECORD = "held.txt"
 
 # Held levels in dB of available power about the staircase's input 1 dB point
 OFFSETS_DB = (-1.0, -0.25, 0.5, 1.25, 2.0)
 
-ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|Timestep too small|simulation\(s\) aborted|"
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|(?i:timestep too small)|simulation\(s\) aborted|"
                     r"interrupted due to error|no such command|Undefined parameter|Unable to open input file|"
                     r"is not a valid .* line")
 

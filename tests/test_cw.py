@@ -7,8 +7,8 @@ import pytest
 
 from conftest import ROOT, write_record
 from measure import MeasureError
-from measure.cw import (HELD_RECORD, STAIRCASE_DECK, held_deck, held_figures, held_point, held_stops, inline_includes,
-                        read_held)
+from measure.cw import (ERRORS, HELD_RECORD, STAIRCASE_DECK, held_deck, held_figures, held_point, held_stops,
+                        inline_includes, read_held)
 from measure.records import run_post
 
 FREQUENCY = 135e9
@@ -138,3 +138,10 @@ def test_held_deck_from_the_staircase():
     assert all(line in deck for line in kept)
     with pytest.raises(MeasureError, match="venvelope"):
         held_deck(staircase.replace("venvelope", "vdrive2"), [0.0])
+
+
+def test_stopped_simulation_is_an_error():
+    print("a stopped transient must fail the bench, and the slow_hot NaN notice must not")
+    assert ERRORS.search("doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.25e-22")
+    assert ERRORS.search("Error: no such vector v(outp)")
+    assert not ERRORS.search("The temperature limiting function received NaN.")
