@@ -853,6 +853,20 @@ available, 0.62 dB over small signal, before it compresses. Its levels lie
 2.35 dB apart, so read the 1 dB point from bench cw, whose levels lie
 0.75 dB apart around it.
 
+The figures of both runs depend on the largest time step of the transient,
+which the held deck takes from benches/psweep.sp (0.2 ps, about 37 steps a
+period). The first 10 ns of the slow_hot held deck (1.77 dBm available)
+gave 11.52, 12.46 and 12.84 dBm of output with a largest step of 0.3, 0.2
+and 0.1 ps. The staircase with 0.1 ps gave a small-signal gain of 11.23 dB,
+an oP1dB of 12.74 dBm and a PAE there of 5.52% at slow_hot (10.74 dB,
+12.48 dBm and 5.19% with 0.2 ps), and 19.45 dB, 16.50 dBm and 11.40% at tt
+(19.62 dB, 16.47 dBm and 11.26%), so its small-signal gain lies closer to
+S21 (11.3 and 19.3 dB). These runs are the bench's own decks with only the
+step changed, run by hand with ngspice. The staircase and the held levels
+take the same step, but at slow_hot both read a few tenths of a dB low at
+0.2 ps. The staircase takes about twice the CPU
+time at 0.1 ps (363 against 186 s at slow_hot).
+
 =========================================================  ============
 run                                                        CPU (min)
 =========================================================  ============
