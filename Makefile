@@ -63,7 +63,7 @@ cw-tt: setup
 	-$(SIGNOFF) sim signoff/jelpa.toml cw --corner tt
 	$(PYTHON) -m measure.table $(SIM).cw/spec/cw/tt/held/levels.csv
 
-# Every staircase level held at slow_hot (about an hour)
+# Every staircase level held at slow_hot (about 40 minutes)
 sweep-cw: setup
 	-$(SIGNOFF) sim sweeps/sweeps.toml cw_full --corner slow_hot
 	$(PYTHON) -m measure.table build/signoff/sweeps.sim.cw_full/spec/cw_full/slow_hot/held/levels.csv

@@ -189,7 +189,7 @@ Other targets:
 | `make crossed` | quiescent, tone and sparam at the four crossed corners of sweeps/crossed.toml |
 | `make mag` | one-stage MAG and U of a driver side and a stack side at tt and slow_hot |
 | `make cw-tt` | the held bench at tt: five levels about the 1 dB point, the first held 20 ns and each next 5 ns, printed as a table |
-| `make sweep-cw` | every staircase level held at slow_hot, the first 20 ns and each next 5 ns, printed as a table (about an hour) |
+| `make sweep-cw` | every staircase level held at slow_hot, the first 20 ns and each next 5 ns, printed as a table (about 40 minutes) |
 | `make plots` | the main job, then doc/psweep_tt.png from its level table |
 
 CI runs `.ci/run`, which checks for ngspice 45, the kit and `signoff`,
