@@ -870,12 +870,14 @@ time at 0.1 ps (363 against 186 s at slow_hot).
 =========================================================  ============
 run                                                        CPU (min)
 =========================================================  ============
-``signoff sim signoff/jelpa.toml cw --corner slow_hot``    17.6
-``make cw-tt``                                             20.6
+``signoff sim signoff/jelpa.toml cw --corner slow_hot``    14.4 to 17.6
+``make cw-tt``                                             19.1 to 20.6
 ``make sweep-cw``                                          36.4
 =========================================================  ============
 
 The staircase takes 3 to 4 minutes of each run, and the held deck the rest.
+Each range is two runs of the same bench on a shared machine under
+different loads; they printed the same figures.
 The held deck saves only the ports and supplies. The slow_hot decks print
 "The temperature limiting function received NaN" once; the bench prints no
 figure that is not finite. Like every SG13G2 transient, the held deck uses
