@@ -44,6 +44,8 @@ xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 .control
 
 * small-signal device values of the upper p row (m copies together)
+* These probes reach inside the stack, so they vanish once the stack is drawn
+* and its devices are renumbered. They stay until the drawn cell is simulated.
 op
 let cpi = @q.xpa.xstack.xupp.qnpn13g2[cbe]
 let cmu = @q.xpa.xstack.xupp.qnpn13g2[cbc]
@@ -57,17 +59,15 @@ echo "upper_cmu_ff = $&cmu_ff"
 echo "upper_rb_ohm = $&rb"
 echo "upper_cb_ff = $&cb_ff"
 
-* upper row nodes and terminal straps
-save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.xstack.ump) v(xpa.xstack.umn)
-+ v(xpa.xstack.ucp) v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i]
-+ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorp[i]
-+ @r.xpa.xstack.ruppercollectorn[i]
+* upper row nodes and its terminal straps in pa.sp
+save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.upep) v(xpa.upen) v(xpa.upcp)
++ v(xpa.upcn) @r.xpa.rstackupperemitterp[i] @r.xpa.rstackupperemittern[i]
++ @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackuppercollectorn[i]
 tran 0.1p 3.1n 0 0.2p
 set wr_singlescale
 set wr_vecnames
-wrdata alpha.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.xstack.ump)
-+ v(xpa.xstack.umn) v(xpa.xstack.ucp) v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i]
-+ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorp[i]
-+ @r.xpa.xstack.ruppercollectorn[i]
+wrdata alpha.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(xpa.upep) v(xpa.upen)
++ v(xpa.upcp) v(xpa.upcn) @r.xpa.rstackupperemitterp[i] @r.xpa.rstackupperemittern[i]
++ @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackuppercollectorn[i]
 .endc
 .end

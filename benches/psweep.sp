@@ -50,7 +50,8 @@ xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 .control
 
 * Save what the post reads: ports, supplies, and each device row's nodes
-* and terminal straps.
+* and terminal straps. The drivers' straps sit in their cells, the stack's in
+* pa.sp on its ports.
 save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive) i(vbias) i(viref)
 + v(xpa.xd0.ep) v(xpa.xd0.en) v(xpa.xd0.cp) v(xpa.xd0.cn) @r.xpa.xd0.remitterp[i]
 + @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i] v(xpa.xd1.ep)
@@ -59,11 +60,11 @@ save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdriv
 + v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
 + @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
 + @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
-+ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.ep) v(xpa.xstack.en) v(xpa.xstack.cp) v(xpa.xstack.cn)
-+ @r.xpa.xstack.remitterp[i] @r.xpa.xstack.rcollectorp[i] @r.xpa.xstack.remittern[i]
-+ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.ump) v(xpa.xstack.umn) v(xpa.xstack.ucp)
-+ v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
-+ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorn[i]
++ @r.xpa.xd3.rcollectorn[i] v(xpa.lowep) v(xpa.lowen) v(xpa.lowcp) v(xpa.lowcn)
++ @r.xpa.rstackemitterp[i] @r.xpa.rstackcollectorp[i] @r.xpa.rstackemittern[i]
++ @r.xpa.rstackcollectorn[i] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
++ @r.xpa.rstackupperemitterp[i] @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackupperemittern[i]
++ @r.xpa.rstackuppercollectorn[i]
 tran 0.1p 10.1n 0 0.2p
 set wr_singlescale
 set wr_vecnames
@@ -75,10 +76,10 @@ wrdata psweep.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(
 + v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
 + @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
 + @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
-+ @r.xpa.xd3.rcollectorn[i] v(xpa.xstack.ep) v(xpa.xstack.en) v(xpa.xstack.cp) v(xpa.xstack.cn)
-+ @r.xpa.xstack.remitterp[i] @r.xpa.xstack.rcollectorp[i] @r.xpa.xstack.remittern[i]
-+ @r.xpa.xstack.rcollectorn[i] v(xpa.xstack.ump) v(xpa.xstack.umn) v(xpa.xstack.ucp)
-+ v(xpa.xstack.ucn) @r.xpa.xstack.rupperemitterp[i] @r.xpa.xstack.ruppercollectorp[i]
-+ @r.xpa.xstack.rupperemittern[i] @r.xpa.xstack.ruppercollectorn[i]
++ @r.xpa.xd3.rcollectorn[i] v(xpa.lowep) v(xpa.lowen) v(xpa.lowcp) v(xpa.lowcn)
++ @r.xpa.rstackemitterp[i] @r.xpa.rstackcollectorp[i] @r.xpa.rstackemittern[i]
++ @r.xpa.rstackcollectorn[i] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
++ @r.xpa.rstackupperemitterp[i] @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackupperemittern[i]
++ @r.xpa.rstackuppercollectorn[i]
 .endc
 .end

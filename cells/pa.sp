@@ -49,7 +49,21 @@ xleg3 plate3 leg3 gnd rsil w=10e-6 l={(10-0.9)/7*10e-6} b=0
 * The stack's emitter return is the 20 pH shunt inductor of mid3, 0.16 ohm.
 xmid3 c3p c3n e4p e4n vcc_drv ground4 match_mid rdrop=5 wdrop=40e-6 cfeed=200f lchoke=200p cshunt=1f
 + cblock=1p lseries=12.1p lshunt=20p
-xstack e4p e4n midp midn colp coln vblow vbhigh ground4 plate4p plate4n platecbp platecbn stack
+xstack lowep lowen lowcp lowcn upep upen upcp upcn vblow vbhigh ground4 plate4p plate4n platecbp platecbn
++ stack
+
+* stack terminal straps
+* The posts read each row's currents here, on the stack's ports, and name the
+* rows after the strap (rstack lower row, rstackupper upper row).
+rstackemitterp e4p lowep 10m
+rstackemittern e4n lowen 10m
+rstackcollectorp lowcp midp 10m
+rstackcollectorn lowcn midn 10m
+rstackupperemitterp midp upep 10m
+rstackupperemittern midn upen 10m
+rstackuppercollectorp upcp colp 10m
+rstackuppercollectorn upcn coln 10m
+
 xmout colp coln midp midn outp outn vcc_out ground5 match_out
 
 * leads from each decap plate to its stage ground

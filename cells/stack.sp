@@ -1,6 +1,10 @@
 * Stacked common-base output stage
-.subckt stack inp inn midp midn outp outn vb_low vb_high gnd lgplatep lgplaten cbplatep cbplaten
+.subckt stack ep en cp cn ump umn ucp ucn vb_low vb_high gnd lgplatep lgplaten cbplatep cbplaten
 + clow=1p rlowdamp=10 rlow=30 cb=44f rhigh=700
+
+* The terminal straps that the posts read sit in pa.sp on these ports, because
+* a drawn cell holds no ideal element. The lower collectors and the upper
+* emitters meet only there, at the mid node.
 
 * lower row, common base
 * The p and n lower bases share one node on the axis. That node is a virtual
@@ -10,12 +14,6 @@
 * reaches about 6 pH.
 xlowp cp bl ep gnd npn13G2 nx=10 m=3
 xlown cn bl en gnd npn13G2 nx=10 m=3
-
-* lower row straps
-remitterp inp ep 10m
-remittern inn en 10m
-rcollectorp cp midp 10m
-rcollectorn cn midn 10m
 
 * lower base decaps
 xclp bl dlp cap_cmim w={sqrt(clow/1.5e-3)} l={sqrt(clow/1.5e-3)}
@@ -32,12 +30,6 @@ xrln vb_low bl gnd rppd w={max(1, 200/rlow)*1e-6} l={(rlow*max(1, 200/rlow)-70)/
 xupp ucp bup ump gnd npn13G2 nx=10 m=3
 xupn ucn bun umn gnd npn13G2 nx=10 m=3
 
-* upper row straps
-rupperemitterp midp ump 10m
-rupperemittern midn umn 10m
-ruppercollectorp ucp outp 10m
-ruppercollectorn ucn outn 10m
-
 * upper base capacitors C_b
 * C_b with its 10 pH plate lead sets R_L^I at the upper emitters and so the
 * swing split. The swing ratio moves about 0.05 per fF, so the 10% cap corner
@@ -51,13 +43,15 @@ xrup vb_high bup gnd rppd w={max(1, 200/rhigh)*1e-6} l={(rhigh*max(1, 200/rhigh)
 xrun vb_high bun gnd rppd w={max(1, 200/rhigh)*1e-6} l={(rhigh*max(1, 200/rhigh)-70)/260*1e-6} b=0
 
 * wire loads from the floorplan sketch
-cwep inp gnd 5f
-cwen inn gnd 5f
+* Each load sits on the port beside its strap in pa.sp, and the mid node's
+* load on the lower collectors.
+cwep ep gnd 5f
+cwen en gnd 5f
 cwbl bl gnd 4f
-cwmp midp gnd 4f
-cwmn midn gnd 4f
+cwmp cp gnd 4f
+cwmn cn gnd 4f
 cwbup bup gnd 3f
 cwbun bun gnd 3f
-cwcp outp gnd 5f
-cwcn outn gnd 5f
+cwcp ucp gnd 5f
+cwcn ucn gnd 5f
 .ends stack

@@ -19,19 +19,11 @@ remittern inn en 10m
 rcollectorp cp outp 10m
 rcollectorn cn outn 10m
 .ends driver
-.subckt stack inp inn midp midn outp outn vb_low vb_high gnd
-xlowp clp bl elp gnd npn13G2 nx=10 m=3
-xlown cln bl eln gnd npn13G2 nx=10 m=3
-xupp cup bup eup gnd npn13G2 nx=10 m=3
-xupn cun bun eun gnd npn13G2 nx=10 m=3
-remitterp inp elp 10m
-remittern inn eln 10m
-rcollectorp clp midp 10m
-rcollectorn cln midn 10m
-rupperemitterp midp eup 10m
-rupperemittern midn eun 10m
-ruppercollectorp cup outp 10m
-ruppercollectorn cun outn 10m
+.subckt stack ep en cp cn ump umn ucp ucn vb_low vb_high gnd
+xlowp cp bl ep gnd npn13G2 nx=10 m=3
+xlown cn bl en gnd npn13G2 nx=10 m=3
+xupp ucp bup ump gnd npn13G2 nx=10 m=3
+xupn ucn bun umn gnd npn13G2 nx=10 m=3
 .ends stack
 """
 
@@ -39,13 +31,21 @@ TOP = """
 .subckt pa inp inn outp outn vcc_out vcc_drv vcc_bias iref gnd
 xd0 e0p e0n c0p c0n vb0 gnd g1 g2 driver devices=2 nx={nx}
 + cdec=140f
-xstack c0p c0n midp midn outp outn vbl vbh gnd stack
+xstack lowep lowen lowcp lowcn upep upen upcp upcn vbl vbh gnd stack
+rstackemitterp c0p lowep 10m
+rstackemittern c0n lowen 10m
+rstackcollectorp lowcp midp 10m
+rstackcollectorn lowcn midn 10m
+rstackupperemitterp midp upep 10m
+rstackupperemittern midn upen 10m
+rstackuppercollectorp upcp outp 10m
+rstackuppercollectorn upcn outn 10m
 .ends pa
 """
 
 
-def netlist_rows(nx=2, cells=CELLS):
-    return stages(parse(cells + TOP.replace("{nx}", str(nx))))
+def netlist_rows(nx=2, cells=CELLS, top=TOP):
+    return stages(parse(cells + top.replace("{nx}", str(nx))))
 
 
 def test_sizes_follow_the_netlist():
@@ -55,7 +55,42 @@ def test_sizes_follow_the_netlist():
     assert [row.emitters for row in rows] == [4, 30, 30]
     assert netlist_rows(nx=3)[0].emitters == 6
     assert rows[0].collector_strap["p"] == "@r.xpa.xd0.rcollectorp[i]"
-    assert rows[2].emitter_node["n"] == "v(xpa.xstack.eun)"
+    assert rows[0].transport["p"] == ["@q.xpa.xd0.xqp.qnpn13g2[ic]"]
+
+
+def test_stack_rows_read_through_straps_on_its_ports():
+    print("the stack's rows must come from the straps in pa on its ports, lower row first")
+    rows = netlist_rows()
+    lower, upper = rows[1], rows[2]
+    assert lower.emitter_strap["p"] == "@r.xpa.rstackemitterp[i]"
+    assert lower.emitter_node["p"] == "v(xpa.lowep)"
+    assert lower.collector_node["n"] == "v(xpa.lowcn)"
+    assert upper.emitter_node["n"] == "v(xpa.upen)"
+    assert upper.collector_strap["p"] == "@r.xpa.rstackuppercollectorp[i]"
+    assert upper.transport["n"] == ["@q.xpa.xstack.xupn.qnpn13g2[ic]"]
+    # both straps at the mid node run from the lower collector to the upper emitter
+    assert lower.collector_sign == {"p": 1.0, "n": 1.0}
+    assert upper.emitter_sign == {"p": 1.0, "n": 1.0}
+
+
+def test_strap_on_ports_reversed_turns_the_sign():
+    rows = netlist_rows(top=TOP.replace("rstackupperemitterp midp upep", "rstackupperemitterp upep midp"))
+    assert rows[2].emitter_sign == {"p": -1.0, "n": 1.0}
+
+
+def test_strap_on_ports_must_name_its_instance():
+    with pytest.raises(MeasureError, match="not named after"):
+        netlist_rows(top=TOP.replace("rstackupperemittern", "rupperemittern"))
+
+
+def test_strap_on_ports_missing_fails():
+    with pytest.raises(MeasureError, match="lacks its n collector strap"):
+        netlist_rows(top=TOP.replace("rstackuppercollectorn upcn outn 10m\n", ""))
+
+
+def test_strap_on_no_device_fails():
+    with pytest.raises(MeasureError, match="touches no device"):
+        netlist_rows(top=TOP.replace(".ends pa", "rstackupperemitterq midp outp 10m\nrstackextraemitterp midp outp 10m\n.ends pa"))
 
 
 def test_reversed_strap_turns_the_sign():
@@ -66,7 +101,7 @@ def test_reversed_strap_turns_the_sign():
 
 def test_missing_strap_fails():
     with pytest.raises(MeasureError, match="strap"):
-        netlist_rows(cells=CELLS.replace("ruppercollectorn cun outn 10m\n", ""))
+        netlist_rows(cells=CELLS.replace("rcollectorn cn outn 10m\n", ""))
 
 
 def test_sweep_still_rising_fails():
