@@ -49,37 +49,45 @@ xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 .option method=gear maxord=2
 .control
 
-* Save what the post reads: ports, supplies, and each device row's nodes
-* and terminal straps. The drivers' straps sit in their cells, the stack's in
-* pa.sp on its ports.
+* Save what the post reads: ports, supplies, and each device row's nodes,
+* terminal straps and transport current. The drivers' straps sit in their
+* cells, the stack's in pa.sp on its ports. [ic] of each m-copy device is the
+* transport current of all its copies. The stack's device probes vanish once
+* the stack is drawn and its devices are renumbered.
 save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive) i(vbias) i(viref)
 + v(xpa.xd0.ep) v(xpa.xd0.en) v(xpa.xd0.cp) v(xpa.xd0.cn) @r.xpa.xd0.remitterp[i]
-+ @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i] v(xpa.xd1.ep)
-+ v(xpa.xd1.en) v(xpa.xd1.cp) v(xpa.xd1.cn) @r.xpa.xd1.remitterp[i] @r.xpa.xd1.rcollectorp[i]
-+ @r.xpa.xd1.remittern[i] @r.xpa.xd1.rcollectorn[i] v(xpa.xd2.ep) v(xpa.xd2.en) v(xpa.xd2.cp)
-+ v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
-+ @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
++ @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i]
++ @q.xpa.xd0.xqp.qnpn13g2[ic] @q.xpa.xd0.xqn.qnpn13g2[ic] v(xpa.xd1.ep) v(xpa.xd1.en) v(xpa.xd1.cp)
++ v(xpa.xd1.cn) @r.xpa.xd1.remitterp[i] @r.xpa.xd1.rcollectorp[i] @r.xpa.xd1.remittern[i]
++ @r.xpa.xd1.rcollectorn[i] @q.xpa.xd1.xqp.qnpn13g2[ic] @q.xpa.xd1.xqn.qnpn13g2[ic] v(xpa.xd2.ep)
++ v(xpa.xd2.en) v(xpa.xd2.cp) v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i]
++ @r.xpa.xd2.remittern[i] @r.xpa.xd2.rcollectorn[i] @q.xpa.xd2.xqp.qnpn13g2[ic]
++ @q.xpa.xd2.xqn.qnpn13g2[ic] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
 + @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
-+ @r.xpa.xd3.rcollectorn[i] v(xpa.lowep) v(xpa.lowen) v(xpa.lowcp) v(xpa.lowcn)
-+ @r.xpa.rstackemitterp[i] @r.xpa.rstackcollectorp[i] @r.xpa.rstackemittern[i]
-+ @r.xpa.rstackcollectorn[i] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
++ @r.xpa.xd3.rcollectorn[i] @q.xpa.xd3.xqp.qnpn13g2[ic] @q.xpa.xd3.xqn.qnpn13g2[ic] v(xpa.lowep)
++ v(xpa.lowen) v(xpa.lowcp) v(xpa.lowcn) @r.xpa.rstackemitterp[i] @r.xpa.rstackcollectorp[i]
++ @r.xpa.rstackemittern[i] @r.xpa.rstackcollectorn[i] @q.xpa.xstack.xlowp.qnpn13g2[ic]
++ @q.xpa.xstack.xlown.qnpn13g2[ic] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
 + @r.xpa.rstackupperemitterp[i] @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackupperemittern[i]
-+ @r.xpa.rstackuppercollectorn[i]
++ @r.xpa.rstackuppercollectorn[i] @q.xpa.xstack.xupp.qnpn13g2[ic] @q.xpa.xstack.xupn.qnpn13g2[ic]
 tran 0.1p 10.1n 0 0.2p
 set wr_singlescale
 set wr_vecnames
 wrdata psweep.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive)
 + i(vbias) i(viref) v(xpa.xd0.ep) v(xpa.xd0.en) v(xpa.xd0.cp) v(xpa.xd0.cn) @r.xpa.xd0.remitterp[i]
-+ @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i] v(xpa.xd1.ep)
-+ v(xpa.xd1.en) v(xpa.xd1.cp) v(xpa.xd1.cn) @r.xpa.xd1.remitterp[i] @r.xpa.xd1.rcollectorp[i]
-+ @r.xpa.xd1.remittern[i] @r.xpa.xd1.rcollectorn[i] v(xpa.xd2.ep) v(xpa.xd2.en) v(xpa.xd2.cp)
-+ v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i] @r.xpa.xd2.remittern[i]
-+ @r.xpa.xd2.rcollectorn[i] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
++ @r.xpa.xd0.rcollectorp[i] @r.xpa.xd0.remittern[i] @r.xpa.xd0.rcollectorn[i]
++ @q.xpa.xd0.xqp.qnpn13g2[ic] @q.xpa.xd0.xqn.qnpn13g2[ic] v(xpa.xd1.ep) v(xpa.xd1.en) v(xpa.xd1.cp)
++ v(xpa.xd1.cn) @r.xpa.xd1.remitterp[i] @r.xpa.xd1.rcollectorp[i] @r.xpa.xd1.remittern[i]
++ @r.xpa.xd1.rcollectorn[i] @q.xpa.xd1.xqp.qnpn13g2[ic] @q.xpa.xd1.xqn.qnpn13g2[ic] v(xpa.xd2.ep)
++ v(xpa.xd2.en) v(xpa.xd2.cp) v(xpa.xd2.cn) @r.xpa.xd2.remitterp[i] @r.xpa.xd2.rcollectorp[i]
++ @r.xpa.xd2.remittern[i] @r.xpa.xd2.rcollectorn[i] @q.xpa.xd2.xqp.qnpn13g2[ic]
++ @q.xpa.xd2.xqn.qnpn13g2[ic] v(xpa.xd3.ep) v(xpa.xd3.en) v(xpa.xd3.cp) v(xpa.xd3.cn)
 + @r.xpa.xd3.remitterp[i] @r.xpa.xd3.rcollectorp[i] @r.xpa.xd3.remittern[i]
-+ @r.xpa.xd3.rcollectorn[i] v(xpa.lowep) v(xpa.lowen) v(xpa.lowcp) v(xpa.lowcn)
-+ @r.xpa.rstackemitterp[i] @r.xpa.rstackcollectorp[i] @r.xpa.rstackemittern[i]
-+ @r.xpa.rstackcollectorn[i] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
++ @r.xpa.xd3.rcollectorn[i] @q.xpa.xd3.xqp.qnpn13g2[ic] @q.xpa.xd3.xqn.qnpn13g2[ic] v(xpa.lowep)
++ v(xpa.lowen) v(xpa.lowcp) v(xpa.lowcn) @r.xpa.rstackemitterp[i] @r.xpa.rstackcollectorp[i]
++ @r.xpa.rstackemittern[i] @r.xpa.rstackcollectorn[i] @q.xpa.xstack.xlowp.qnpn13g2[ic]
++ @q.xpa.xstack.xlown.qnpn13g2[ic] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
 + @r.xpa.rstackupperemitterp[i] @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackupperemittern[i]
-+ @r.xpa.rstackuppercollectorn[i]
++ @r.xpa.rstackuppercollectorn[i] @q.xpa.xstack.xupp.qnpn13g2[ic] @q.xpa.xstack.xupn.qnpn13g2[ic]
 .endc
 .end

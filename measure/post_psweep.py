@@ -28,6 +28,7 @@ def column_names(rows):
         for side in "pn":
             names += [row.emitter_node[side], row.collector_node[side],
                       row.emitter_strap[side], row.collector_strap[side]]
+            names += row.transport[side]
     return names
 
 
@@ -36,6 +37,14 @@ def terminal(columns, row, side):
     emitter = row.emitter_sign[side] * columns[row.emitter_strap[side]]
     collector = row.collector_sign[side] * columns[row.collector_strap[side]]
     return emitter, collector
+
+
+def transport(columns, row, side):
+    """Return a row side's transport current into its collectors, all devices together."""
+    vectors = row.transport[side]
+    if not vectors:
+        raise MeasureError(f"row {row.name} {side} has no device to read its transport current from")
+    return sum(columns[vector] for vector in vectors)
 
 
 def analyse(time, columns, rows, supply_volts):
@@ -60,6 +69,16 @@ def analyse(time, columns, rows, supply_volts):
     collector_dc = {}
     for row in rows:
         collector_dc[row.name] = -sum(terminal(columns, row, side)[1] for side in "pn")
+
+    # Check that each transport current carries its row side's DC at rest,
+    # so that a vector of the wrong device or sign cannot pass
+    for row in rows:
+        for side in "pn":
+            at_rest = average(-terminal(columns, row, side)[1], windows[0])
+            transported = average(transport(columns, row, side), windows[0])
+            if abs(transported - at_rest) > 0.02 * abs(at_rest):
+                raise MeasureError(f"row {row.name} {side}: its transport current averages {transported:.4g} A "
+                                   f"at rest against {at_rest:.4g} A at its collector strap")
 
     table = []
     power_halves = []
@@ -187,19 +206,26 @@ def sweep_figures(time, columns, rows, table):
     figures["vce_imbalance_v"] = worst(imbalances, "high")
 
     # Device stress up to the end of the Psat level
+    # The peak current is the transport current, which the card's ikf bounds.
+    # The collector terminal also carries the displacement current of the
+    # device's own collector capacitance, so its peak is printed beside it.
     mask = time <= START + (saturation_level + 1) * HOLD
     peaks = []
+    terminal_peaks = []
     vce_peaks = []
     for row in rows:
         for side in "pn":
-            into_collector = -terminal(columns, row, side)[1]
-            peak = 1e3 * into_collector[mask].max() / row.emitters
+            peak = 1e3 * transport(columns, row, side)[mask].max() / row.emitters
+            terminal_peak = 1e3 * (-terminal(columns, row, side)[1])[mask].max() / row.emitters
             vce = (columns[row.collector_node[side]] - columns[row.emitter_node[side]])[mask].max()
             figures[f"peak_ma_per_emitter_{row.name}_{side}"] = peak
+            figures[f"peak_terminal_ma_per_emitter_{row.name}_{side}"] = terminal_peak
             figures[f"peak_vce_{row.name}_{side}_v"] = float(vce)
             peaks.append(peak)
+            terminal_peaks.append(terminal_peak)
             vce_peaks.append(vce)
     figures["peak_current_per_emitter_ma"] = worst(peaks, "high")
+    figures["peak_terminal_current_per_emitter_ma"] = worst(terminal_peaks, "high")
     figures["peak_vce_v"] = worst(vce_peaks, "high")
 
     # Stage ledger at small signal, oP1dB and Psat

@@ -1,11 +1,15 @@
 """psweep post: sizes from the netlist, saturation and the stage ledger."""
 
+import os
+
 import numpy as np
 import pytest
 
 from measure import MeasureError
 from measure.netlist import parse, stages
 from measure.post_psweep import HOLD, LEVELS, START, analyse, column_names, ledger, sweep_figures
+from measure.records import read_table
+from conftest import write_record
 from measure.tones import compression
 
 FREQUENCY = 135e9
@@ -175,6 +179,10 @@ def synthetic_record(rows, gains_db, losses_db, compress_row=None):
     columns["i(viref)"] = np.full_like(time, 1e-4)
     for name in ("i(vout)", "i(vdrive)", "i(vbias)"):
         columns[name] = np.full_like(time, -0.01)
+    # transport current: the terminal current into each collector, no displacement
+    for row in rows:
+        for side in "pn":
+            columns[row.transport[side][0]] = -row.collector_sign[side] * columns[row.collector_strap[side]]
     missing = [name for name in column_names(rows) if name not in columns]
     assert not missing
     return time, columns
@@ -215,6 +223,7 @@ def test_ledger_catches_a_doubled_power():
     losses = {"d0": -0.5, "stack": -1.2, "stack_upper": -0.1, "output": -1.9}
     time, columns = synthetic_record(rows, gains, losses)
     columns[rows[0].collector_strap["p"]] = 2 * columns[rows[0].collector_strap["p"]]
+    columns[rows[0].transport["p"][0]] = 2 * columns[rows[0].transport["p"][0]]
     table = analyse(time, columns, rows, {"output": 2.5, "driver": 1.5, "bias": 2.5})
     assert abs(ledger(table, rows, 0)["d0"] - 6.0) > 1.0
 
@@ -231,3 +240,60 @@ def test_peak_current_follows_the_emitter_count():
         figures = sweep_figures(time, columns, rows, table)[0]
         peaks.append(figures["peak_ma_per_emitter_d0_p"])
     assert peaks[0] == pytest.approx(2 * peaks[1], rel=1e-6)
+
+
+def displaced_record(rows, transport_peak_a, capacitance_f, swing_v):
+    """A record whose d0 p collector carries the displacement current of a known capacitance.
+
+    The collector swings swing_v against a transport current of 4 mA DC and a
+    tone in phase with the collector's power, whose peak falls on a sample.
+    """
+    gains = {"d0": 6.0, "stack": 3.0, "stack_upper": 4.5}
+    losses = {"d0": -0.5, "stack": -1.2, "stack_upper": -0.1, "output": -1.9}
+    time, columns = synthetic_record(rows, gains, losses, compress_row="stack")
+    row = rows[0]
+    omega = 2 * np.pi * FREQUENCY
+    tone = transport_peak_a - 0.004
+    transport = 0.004 + tone * np.cos(omega * time)
+    displacement = capacitance_f * swing_v * omega * np.sin(omega * time)
+    columns[row.collector_node["p"]] = 1.0 - swing_v * np.cos(omega * time)
+    columns[row.transport["p"][0]] = transport
+    columns[row.collector_strap["p"]] = -(transport + displacement) / row.collector_sign["p"]
+    return time, columns
+
+
+def test_peak_current_reads_the_transport_current():
+    print("the peak per emitter must follow the transport current, not the displacement current at the terminal")
+    rows = netlist_rows()
+    emitters = rows[0].emitters
+    # 2.7 fF per emitter swung 1.2 V at 135 GHz adds 11 mA on 4 emitters
+    capacitance = 2.7e-15 * emitters
+    swing = 1.2
+    time, columns = displaced_record(rows, 9e-3, capacitance, swing)
+    table = analyse(time, columns, rows, {"output": 2.5, "driver": 1.5, "bias": 2.5})
+    figures = sweep_figures(time, columns, rows, table)[0]
+    assert figures["peak_ma_per_emitter_d0_p"] == pytest.approx(9.0 / emitters, rel=1e-9)
+    displacement_ma = 1e3 * capacitance * swing * 2 * np.pi * FREQUENCY
+    terminal_ma = 4.0 + np.hypot(5.0, displacement_ma)
+    assert figures["peak_terminal_ma_per_emitter_d0_p"] == pytest.approx(terminal_ma / emitters, rel=5e-3)
+    assert figures["peak_terminal_ma_per_emitter_d0_p"] > 1.7 * figures["peak_ma_per_emitter_d0_p"]
+
+
+def test_transport_current_of_the_wrong_sign_fails():
+    rows = netlist_rows()
+    time, columns = displaced_record(rows, 9e-3, 10.8e-15, 1.2)
+    columns[rows[0].transport["p"][0]] *= -1
+    with pytest.raises(MeasureError, match="transport current"):
+        analyse(time, columns, rows, {"output": 2.5, "driver": 1.5, "bias": 2.5})
+
+
+def test_missing_transport_column_fails(case_folder):
+    print("a record without a row's transport current must fail")
+    rows = netlist_rows()
+    time, columns = displaced_record(rows, 9e-3, 10.8e-15, 1.2)
+    del columns[rows[2].transport["n"][0]]
+    path = os.path.join(case_folder, "psweep.txt")
+    step = slice(0, 2000, 40)
+    write_record(path, "time", {name: values[step] for name, values in columns.items()}, time[step])
+    with pytest.raises(MeasureError, match="missing"):
+        read_table(path, column_names(rows))

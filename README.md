@@ -126,10 +126,15 @@ unless its last level rises less than 0.1 dB per dB of drive, so Psat is
 never read on a curve that still rises. A level fails when its output power
 moves more than 0.05 dB, or a DC current more than 1%, between the two halves
 of its window. The thermal network of npn13G2 (about 5 ns) does not settle
-within a level, so these are staircase figures. Every device row's power,
-DC current and peak current come from 10 mohm straps at its emitter and
-collector, and the post reads each row's emitter count from the netlist that
-was simulated. The post also prints each row's gain at small signal, at
+within a level, so these are staircase figures. Every device row's power
+and DC current come from 10 mohm straps at its emitter and collector (the
+drivers' straps sit in their cells, the stack's in pa.sp on its ports,
+because the stack is to be drawn), and the post reads each row's emitter
+count from the netlist that was simulated. The peak current per emitter is
+each device's transport current ([ic] of the kit's VBIC device), which the
+card's ikf bounds. The terminal current's peak, which also carries the
+displacement current of the device's own collector capacitance, is printed
+beside it as peak_terminal_current_per_emitter_ma. The post also prints each row's gain at small signal, at
 oP1dB and at Psat (its stage ledger), each row's emitter resistance and the
 parallel resistance of its collector's network (its load line) at small
 signal and at oP1dB, and names the row that compresses first.
