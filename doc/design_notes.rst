@@ -813,3 +813,152 @@ for 30 ns. On the first cut (-9.37 dBm available) its output power after
 30 ns was 1.857 dBm against 1.808 dBm after 0.5 ns, a difference of 0.05 dB
 (schematic, tt). The bench now holds the redesigned amplifier's level
 (-13.53 dBm available), and has not been run on it yet.
+
+Stack straps at the pa level
+----------------------------
+
+The stack is to be drawn, and a drawn cell holds no ideal element, so its
+10 mohm terminal straps sit in cells/pa.sp on its ports. The stack brings out
+every device terminal that a post reads, and pa.sp joins the ports through
+the straps as follows (the n side mirrors the p side).
+
+=====================  ==========  ====================  ================
+strap                  stack port  pa net, device side   pa net, far side
+=====================  ==========  ====================  ================
+rstackemitterp         ep          lowep                 e4p
+rstackcollectorp       cp          lowcp                 midp
+rstackupperemitterp    ump         upep                  midp
+rstackuppercollectorp  ucp         upcp                  colp
+=====================  ==========  ====================  ================
+
+The lower collectors and the upper emitters meet only at midp and midn, the
+nodes that match_out's mid-node inductors see. The posts find a row either
+from straps inside its cell (the drivers, which are not drawn) or from straps
+in pa.sp that reach a device terminal through the cell's port. Such a strap
+is named after its instance (r, the instance name without its x, the row
+word, emitter or collector, the side), so the rows keep their names stack
+and stack_upper, and the upper row stays last. pa.sp sets no parameter on
+xstack. The stack keeps its estimated wire loads until it is drawn, now on
+its ports, that is on the device side of the straps (the mid node's 4 fF on
+the lower collectors). The straps therefore carry the wire loads' currents
+too, as they will carry the extracted wiring's.
+
+The table compares psweep, sparam and alpha at tt on the commit before the
+move and after it, with the benches as they are and with psweep at
+reltol=1e-4 (a copy of the deck, not kept).
+
+===================================  ======  ======  ===========  ===========
+figure (tt)                          before  after   before,      after,
+                                                     reltol 1e-4  reltol 1e-4
+===================================  ======  ======  ===========  ===========
+op1db_dbm                            16.47   16.47   16.39        16.39
+gap_db                               0.576   0.575   0.656        0.655
+psat_dbm                             17.05   17.04   17.04        17.04
+pae_op1db_pct                        11.26   11.27   11.33        11.33
+pdc_op1db_mw                         385.1   385.0   374.8        374.9
+swing_ratio                          1.123   1.123   1.115        1.115
+vce_imbalance_v                      0.0415  0.0405  0.0448       0.0447
+peak terminal current (mA/emitter)   7.04    7.44    6.40         6.40
+peak transport current (mA/emitter)          6.11    5.11         5.11
+current_ratio_stack_ss               1.599   1.676   1.599        1.676
+current_ratio_stack_upper_ss         1.870   2.097   1.870        2.097
+load_line_stack_upper_op1db_ohm      81.70   81.73   82.29        82.28
+S21 (dB)                             19.28   19.28
+alpha_simulated                      0.7719  0.7716
+alpha_simulated_op1db                0.7758  0.7755
+mid_node_load_ohm                    37.53   37.53
+===================================  ======  ======  ===========  ===========
+
+At reltol 1e-4 every figure agrees to three or four digits, except those
+read from the stack's strap currents alone (its current ratios, its emitter
+resistance at small signal, 5.52 against 5.55 ohm, and its terminal peaks).
+Those moved because the straps now carry the wire loads' reactive currents,
+and they return exactly when the loads are put back on their former nodes
+in pa.sp. Powers, stage gains
+and load lines do not see a reactive current. At the benches' default
+reltol of 1e-3 the large-signal figures of one and the same circuit move
+with the order of the netlist: the copy with the wire loads on their former
+nodes gave a gap of 0.615 dB, a Vce imbalance of 37 mV and a terminal peak
+of 7.72 mA per emitter against 0.576 dB, 42 mV and 7.04 mA before the move.
+The top four levels lie within 0.01 dB of each other at tt, so Psat fell on
+level 16, 17, 18 or 20 in these runs, and the class-AB D0's instantaneous
+peak through Psat depends on the time points. The same default tolerance
+reads op1db 0.08 dB high, the gap 0.08 dB low, the DC power at oP1dB 10 mW
+high and D0's peak current 20% high against reltol 1e-4.
+
+At fast_cold the staircase at the default tolerance sits at the edge of two
+failures, and the order of the netlist decides between them. The sweep
+before the move ran and settled (bias supply current within 0.96% in every
+level, against the 1% test). After the move the transient stopped at
+8.6 ns, the start of level 18, with a timestep too small in D1's p device.
+The copy with the wire loads on their former nodes ran to the end but
+failed the settling test (1.02% within level 13). At reltol 1e-4 the moved
+netlist runs and settles at fast_cold (op1db 17.45 dBm, gap 0.27 dB, PAE
+11.81%, swing ratio 0.858, against 17.61 dBm, 0.17 dB, 11.85% and 0.844
+before the move at the default tolerance). The psweep deck keeps the
+default tolerance until the other corners and the bench's time at
+reltol 1e-4 are known; until then the psweep at fast_cold fails on the
+moved netlist.
+
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner tt``, the same with
+   ``alpha`` and ``sparam``, on the commit before the move and after it;
+   ``signoff sim signoff/jelpa.toml psweep`` at tt and fast_cold on copies
+   with ``reltol=1e-4`` added to the deck's ``.option`` line and on a copy
+   with the wire loads on their former nodes.
+
+Peak current from the transport current
+---------------------------------------
+
+Project row peak_current_per_emitter is held to the card's ikf per emitter
+(2.25 mA), which bounds the transport current, so the psweep post reads each
+device's transport current and not its collector terminal current. The
+terminal current also carries the displacement current of the device's own
+collector capacitance, which at 135 GHz is of the order of the transport
+current itself. Power, DC current, stage gains and load lines stay on the
+terminal straps.
+
+The kit's npn13G2 wraps one VBIC device (level 9), not a HICUM device, and
+ngspice reports no separate transfer current for it. Its [ic] is the
+collector current of the junction model: the transfer current less the
+base-collector junction currents (avalanche adds to it) and the parasitic
+currents, with no charge current. For an instance with m copies it gives
+all copies together (37.80 mA at m=3 against 12.60 mA for one, the same
+bias). A device of nx=10 and m=3 at a fixed Vbe of 0.85 V with its collector
+swung from 0.5 to 2.5 V keeps [ic] within 2% of its mean at 1 GHz, while at
+135 GHz its terminal current leads [ic] by up to 45 mA. psweep saves [ic]
+of each row side's device (@q.xpa.xd0.xqp.qnpn13g2[ic] and xqn for D0, the
+same in xd1 to xd3, @q.xpa.xstack.xlowp.qnpn13g2[ic], xlown, xupp and xupn
+for the stack). These probes reach inside the cells, so the stack's vanish
+once it is drawn. The post checks that each transport current carries its
+row side's DC at rest within 2%, and prints the terminal peak beside the
+transport peak (peak_terminal_current_per_emitter_ma and
+peak_terminal_ma_per_emitter_ROW_SIDE).
+
+The table gives the worse side of each row, transport current against
+terminal current, in mA per emitter up to the end of the Psat level. The
+default-tolerance figures at fast_cold come from the netlist before the
+move of the stack's straps (the same circuit), because the moved netlist
+stops there (see "Stack straps at the pa level").
+
+===========  =============  =============  =============  =============
+row          tt             tt,            fast_cold      fast_cold,
+                            reltol 1e-4                   reltol 1e-4
+===========  =============  =============  =============  =============
+D0           6.11 / 7.44    5.11 / 6.40    6.51 / 7.52    6.44 / 7.43
+D1           4.16 / 5.07    3.96 / 4.91    5.28 / 6.04    5.40 / 6.10
+D2           3.91 / 4.71    3.81 / 4.63    5.15 / 5.70    5.10 / 5.68
+D3           2.88 / 3.63    2.86 / 3.59    4.48 / 5.00    4.51 / 5.04
+stack        3.70 / 4.76    3.75 / 4.90    5.29 / 6.52    5.43 / 6.81
+stack_upper  3.42 / 4.73    3.41 / 4.74    4.59 / 5.48    4.59 / 5.77
+===========  =============  =============  =============  =============
+
+The transport peak is 10 to 28% under the terminal peak, and the row is
+still missed at both corners, by D0 at 5.1 to 6.5 mA per emitter. D0 is the
+class-AB input stage on 4 emitters a side, and at the Psat level the drive
+lies 8 to 10 dB past the input 1 dB point (see "Peak current and Vce
+through Psat"), so its transport current alone runs at two to three times
+ikf. The row stays in signoff/pending.
+
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` and ``--corner
+   fast_cold``, and the same on copies at reltol 1e-4; the device checks on
+   a one-device deck with ``show``.
