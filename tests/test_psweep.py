@@ -92,6 +92,12 @@ def test_strap_on_ports_missing_fails():
         netlist_rows(top=TOP.replace("rstackuppercollectorn upcn outn 10m\n", ""))
 
 
+def test_row_with_straps_in_and_around_its_cell_fails():
+    cells = CELLS.replace(".ends stack", "rupperemitterp mid ump 10m\n.ends stack")
+    with pytest.raises(MeasureError, match="both in and around"):
+        netlist_rows(cells=cells)
+
+
 def test_strap_on_no_device_fails():
     with pytest.raises(MeasureError, match="touches no device"):
         netlist_rows(top=TOP.replace(".ends pa", "rstackupperemitterq midp outp 10m\nrstackextraemitterp midp outp 10m\n.ends pa"))
