@@ -886,8 +886,13 @@ peak through Psat depends on the time points. The same default tolerance
 reads op1db 0.08 dB high, the gap 0.08 dB low, the DC power at oP1dB 10 mW
 high and D0's peak current 20% high against reltol 1e-4.
 
-At fast_cold the staircase at the default tolerance sits at the edge of two
-failures, and the order of the netlist decides between them. The sweep
+After the move the sweep runs and settles at the default tolerance at
+slow_hot (op1db 12.48 dBm, gap 1.059 dB, PAE 5.19%, swing ratio 1.014),
+slow_cold (14.75 dBm, 1.134 dB, 8.94%, 1.216) and fast_hot (17.59 dBm,
+0.217 dB, 10.65%, 0.856), within 0.05 dB and 0.06 points of PAE of the
+figures as built (CI run of 7254c2a). At fast_cold the staircase at the
+default tolerance sits at the edge of two failures, and the order of the
+netlist decides between them. The sweep
 before the move ran and settled (bias supply current within 0.96% in every
 level, against the 1% test). After the move the transient stopped at
 8.6 ns, the start of level 18, with a timestep too small in D1's p device.
@@ -898,11 +903,12 @@ netlist runs and settles at fast_cold (op1db 17.45 dBm, gap 0.27 dB, PAE
 before the move at the default tolerance). The psweep deck keeps the
 default tolerance until the other corners and the bench's time at
 reltol 1e-4 are known; until then the psweep at fast_cold fails on the
-moved netlist.
+moved netlist (see "Integration tolerance of the staircase").
 
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner tt``, the same with
    ``alpha`` and ``sparam``, on the commit before the move and after it;
-   ``signoff sim signoff/jelpa.toml psweep`` at tt and fast_cold on copies
+   ``signoff sim signoff/jelpa.toml psweep`` at every corner after the move;
+   the same at tt and fast_cold on copies
    with ``reltol=1e-4`` added to the deck's ``.option`` line and on a copy
    with the wire loads on their former nodes.
 
@@ -952,8 +958,14 @@ stack        3.70 / 4.76    3.75 / 4.90    5.29 / 6.52    5.43 / 6.81
 stack_upper  3.42 / 4.73    3.41 / 4.74    4.59 / 5.48    4.59 / 5.77
 ===========  =============  =============  =============  =============
 
-The transport peak is 10 to 28% under the terminal peak, and the row is
-still missed at both corners, by D0 at 5.1 to 6.5 mA per emitter. D0 is the
+At the other corners after the move (default tolerance) the worst row is
+D0 again, at 5.77 mA per emitter at slow_hot (terminal 6.69), 5.27 mA at
+slow_cold (6.65) and 5.75 mA at fast_hot (7.00). At slow_hot D3 (1.70 mA)
+and the upper stack row (1.94 mA, 2.96 mA at its terminal) lie under the
+limit.
+The transport peak is 10 to 28% under the terminal peak at tt and
+fast_cold, and the row is still missed at every corner, by D0 at 5.1 to
+6.5 mA per emitter. D0 is the
 class-AB input stage on 4 emitters a side, and at the Psat level the drive
 lies 8 to 10 dB past the input 1 dB point (see "Peak current and Vce
 through Psat"), so its transport current alone runs at two to three times
@@ -962,3 +974,45 @@ ikf. The row stays in signoff/pending.
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` and ``--corner
    fast_cold``, and the same on copies at reltol 1e-4; the device checks on
    a one-device deck with ``show``.
+
+Integration tolerance of the staircase
+--------------------------------------
+
+The benches run at ngspice's default reltol of 1e-3. The staircase's
+large-signal figures depend on it by more than some of the design's
+margins. The table gives them at the default tolerance (tt and fast_cold
+from the runs of "Stack straps at the pa level", the other corners from the
+figures as built, CI run of 7254c2a) and at reltol 1e-4 and 1e-5 on copies
+of the deck after the move.
+
+==========  =======  ===========  ========  ========  ===========
+corner      reltol   op1db (dBm)  gap (dB)  PAE (%)   swing ratio
+==========  =======  ===========  ========  ========  ===========
+tt          1e-3     16.47        0.575     11.27     1.123
+tt          1e-4     16.39        0.655     11.33     1.115
+slow_hot    1e-3     12.5         1.06      5.19      1.01
+slow_hot    1e-4     12.96        0.835     5.60      1.037
+slow_cold   1e-3     14.8         1.13      8.95      1.22
+slow_cold   1e-4     15.11        0.864     9.38      1.255
+slow_cold   1e-5     14.82        1.152     9.19      1.248
+fast_hot    1e-3     17.6         0.218     10.7      0.856
+fast_hot    1e-4     17.45        0.306     10.77     0.865
+fast_cold   1e-3     17.61        0.170     11.85     0.844
+fast_cold   1e-4     17.45        0.268     11.81     0.858
+==========  =======  ===========  ========  ========  ===========
+
+The figures do not settle monotonically as the tolerance tightens: at
+slow_cold, reltol 1e-5 lies nearer the default than 1e-4 does. The
+staircase therefore carries an integration uncertainty of 0.3 to 0.5 dB
+in op1db and 0.2 to 0.3 dB in the gap at the slow corners, 0.4 points of
+PAE at slow_hot, and about 0.035 in the swing ratio at slow_cold, whose 1e-4 run
+lies outside the 0.8 to 1.25 window (1.255). The tighter tolerance does not
+make the transient robust either: the netlist before the move stopped at
+slow_cold at reltol 1e-4 at 9.61 ns, in the last level, with a timestep too
+small in the bias's xqt2. The deck keeps the default tolerance. Which
+tolerance the staircase is judged at, and its settling and timestep margins
+at the top levels, are open.
+
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner on copies
+   of the deck with ``reltol=1e-4`` added to its ``.option`` line, and at
+   slow_cold with ``reltol=1e-5``.
