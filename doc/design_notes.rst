@@ -873,44 +873,43 @@ At reltol 1e-4 every figure agrees to three or four digits, except those
 read from the stack's strap currents alone (its current ratios, its emitter
 resistance at small signal, 5.52 against 5.55 ohm, and its terminal peaks).
 Those moved because the straps now carry the wire loads' reactive currents,
-and they return exactly when the loads are put back on their former nodes
-in pa.sp. Powers, stage gains
-and load lines do not see a reactive current. At the benches' default
-reltol of 1e-3 the large-signal figures of one and the same circuit move
-with the order of the netlist: the copy with the wire loads on their former
-nodes gave a gap of 0.615 dB, a Vce imbalance of 37 mV and a terminal peak
-of 7.72 mA per emitter against 0.576 dB, 42 mV and 7.04 mA before the move.
-The top four levels lie within 0.01 dB of each other at tt, so Psat fell on
-level 16, 17, 18 or 20 in these runs, and the class-AB D0's instantaneous
-peak through Psat depends on the time points. The same default tolerance
-reads op1db 0.08 dB high, the gap 0.08 dB low, the DC power at oP1dB 10 mW
-high and D0's peak current 20% high against reltol 1e-4.
+and they return exactly when the loads are put back on their former nodes in
+pa.sp. Powers, stage gains and load lines do not see a reactive current. At
+the benches' default reltol of 1e-3 the large-signal figures of one and the
+same circuit move with the order of the netlist: the copy with the wire
+loads on their former nodes gave a gap of 0.615 dB, a Vce imbalance of 37 mV
+and a terminal peak of 7.72 mA per emitter against 0.576 dB, 42 mV and 7.04
+mA before the move. The top four levels lie within 0.01 dB of each other at
+tt, so Psat fell on level 16, 17, 18 or 20 in these runs, and the class-AB
+D0's instantaneous peak through Psat depends on the time points. The same
+default tolerance reads op1db 0.08 dB high, the gap 0.08 dB low, the DC
+power at oP1dB 10 mW high and D0's peak current 20% high against reltol
+1e-4.
 
 After the move the sweep runs and settles at the default tolerance at
 slow_hot (op1db 12.48 dBm, gap 1.059 dB, PAE 5.19%, swing ratio 1.014),
-slow_cold (14.75 dBm, 1.134 dB, 8.94%, 1.216) and fast_hot (17.59 dBm,
-0.217 dB, 10.65%, 0.856), within 0.05 dB and 0.06 points of PAE of the
-figures as built (CI run of 7254c2a). At fast_cold the staircase at the
-default tolerance sits at the edge of two failures, and the order of the
-netlist decides between them. The sweep
-before the move ran and settled (bias supply current within 0.96% in every
-level, against the 1% test). After the move the transient stopped at
-8.6 ns, the start of level 18, with a timestep too small in D1's p device.
-The copy with the wire loads on their former nodes ran to the end but
-failed the settling test (1.02% within level 13). At reltol 1e-4 the moved
-netlist runs and settles at fast_cold (op1db 17.45 dBm, gap 0.27 dB, PAE
-11.81%, swing ratio 0.858, against 17.61 dBm, 0.17 dB, 11.85% and 0.844
-before the move at the default tolerance). The psweep deck keeps the
-default tolerance until the other corners and the bench's time at
-reltol 1e-4 are known; until then the psweep at fast_cold fails on the
-moved netlist (see "Integration tolerance of the staircase").
+slow_cold (14.75 dBm, 1.134 dB, 8.94%, 1.216) and fast_hot (17.59 dBm, 0.217
+dB, 10.65%, 0.856), within 0.05 dB and 0.06 points of PAE of the figures as
+built (CI run of 7254c2a). At fast_cold the staircase at the default
+tolerance sits at the edge of two failures, and the order of the netlist
+decides between them. The sweep before the move ran and settled (bias supply
+current within 0.96% in every level, against the 1% test). After the move
+the transient stopped at 8.6 ns, the start of level 18, with a timestep too
+small in D1's p device. The copy with the wire loads on their former nodes
+ran to the end but failed the settling test (1.02% within level 13). At
+reltol 1e-4 the moved netlist runs and settles at fast_cold (op1db 17.45
+dBm, gap 0.27 dB, PAE 11.81%, swing ratio 0.858, against 17.61 dBm, 0.17 dB,
+11.85% and 0.844 before the move at the default tolerance). The psweep deck
+keeps the default tolerance (see "Integration tolerance of the staircase"),
+so its sweep at fast_cold fails on the moved netlist until the staircase's
+top levels run robustly.
 
 :Run: ``signoff sim signoff/jelpa.toml psweep --corner tt``, the same with
    ``alpha`` and ``sparam``, on the commit before the move and after it;
    ``signoff sim signoff/jelpa.toml psweep`` at every corner after the move;
-   the same at tt and fast_cold on copies
-   with ``reltol=1e-4`` added to the deck's ``.option`` line and on a copy
-   with the wire loads on their former nodes.
+   the same at tt and fast_cold on copies with ``reltol=1e-4`` added to the
+   deck's ``.option`` line and on a copy with the wire loads on their former
+   nodes.
 
 Peak current from the transport current
 ---------------------------------------
@@ -927,11 +926,11 @@ The kit's npn13G2 wraps one VBIC device (level 9), not a HICUM device, and
 ngspice reports no separate transfer current for it. Its [ic] is the
 collector current of the junction model: the transfer current less the
 base-collector junction currents (avalanche adds to it) and the parasitic
-currents, with no charge current. For an instance with m copies it gives
-all copies together (37.80 mA at m=3 against 12.60 mA for one, the same
-bias). A device of nx=10 and m=3 at a fixed Vbe of 0.85 V with its collector
-swung from 0.5 to 2.5 V keeps [ic] within 2% of its mean at 1 GHz, while at
-135 GHz its terminal current leads [ic] by up to 45 mA. psweep saves [ic]
+currents, with no charge current. For an instance with m copies it gives all
+copies together (37.80 mA at m=3 against 12.60 mA for one, the same bias). A
+device of nx=10 and m=3 at a fixed Vbe of 0.85 V with its collector swung
+from 0.5 to 2.5 V keeps [ic] within 2% of its mean at 1 GHz, while at 135
+GHz its terminal current differs from [ic] by up to 45 mA. psweep saves [ic]
 of each row side's device (@q.xpa.xd0.xqp.qnpn13g2[ic] and xqn for D0, the
 same in xd1 to xd3, @q.xpa.xstack.xlowp.qnpn13g2[ic], xlown, xupp and xupn
 for the stack). These probes reach inside the cells, so the stack's vanish
@@ -958,22 +957,21 @@ stack        3.70 / 4.76    3.75 / 4.90    5.29 / 6.52    5.43 / 6.81
 stack_upper  3.42 / 4.73    3.41 / 4.74    4.59 / 5.48    4.59 / 5.77
 ===========  =============  =============  =============  =============
 
-At the other corners after the move (default tolerance) the worst row is
-D0 again, at 5.77 mA per emitter at slow_hot (terminal 6.69), 5.27 mA at
+At the other corners after the move (default tolerance) the worst row is D0
+again, at 5.77 mA per emitter at slow_hot (terminal 6.69), 5.27 mA at
 slow_cold (6.65) and 5.75 mA at fast_hot (7.00). At slow_hot D3 (1.70 mA)
 and the upper stack row (1.94 mA, 2.96 mA at its terminal) lie under the
-limit.
-The transport peak is 10 to 28% under the terminal peak at tt and
-fast_cold, and the row is still missed at every corner, by D0 at 5.1 to
-6.5 mA per emitter. D0 is the
-class-AB input stage on 4 emitters a side, and at the Psat level the drive
-lies 8 to 10 dB past the input 1 dB point (see "Peak current and Vce
-through Psat"), so its transport current alone runs at two to three times
-ikf. The row stays in signoff/pending.
+limit. The transport peak is 10 to 28% under the terminal peak at tt and
+fast_cold, and the row is still missed at every corner, by D0 at 5.1 to 6.5
+mA per emitter. D0 is the class-AB input stage on 4 emitters a side, and at
+the Psat level the drive lies 8 to 10 dB past the input 1 dB point (see
+"Peak current and Vce through Psat"), so its transport current alone runs at
+two to three times ikf. The row stays in signoff/pending.
 
-:Run: ``signoff sim signoff/jelpa.toml psweep --corner tt`` and ``--corner
-   fast_cold``, and the same on copies at reltol 1e-4; the device checks on
-   a one-device deck with ``show``.
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner, at
+   fast_cold also on the commit before the move with the new post and saves,
+   and at tt and fast_cold on copies at reltol 1e-4; the device checks on a
+   one-device deck with ``show``.
 
 Integration tolerance of the staircase
 --------------------------------------
@@ -1002,16 +1000,16 @@ fast_cold   1e-4     17.45        0.268     11.81     0.858
 ==========  =======  ===========  ========  ========  ===========
 
 The figures do not settle monotonically as the tolerance tightens: at
-slow_cold, reltol 1e-5 lies nearer the default than 1e-4 does. The
-staircase therefore carries an integration uncertainty of 0.3 to 0.5 dB
-in op1db and 0.2 to 0.3 dB in the gap at the slow corners, 0.4 points of
-PAE at slow_hot, and about 0.035 in the swing ratio at slow_cold, whose 1e-4 run
-lies outside the 0.8 to 1.25 window (1.255). The tighter tolerance does not
-make the transient robust either: the netlist before the move stopped at
-slow_cold at reltol 1e-4 at 9.61 ns, in the last level, with a timestep too
-small in the bias's xqt2. The deck keeps the default tolerance. Which
-tolerance the staircase is judged at, and its settling and timestep margins
-at the top levels, are open.
+slow_cold, reltol 1e-5 lies nearer the default than 1e-4 does. The staircase
+therefore carries an integration uncertainty of 0.3 to 0.5 dB in op1db and
+0.2 to 0.3 dB in the gap at the slow corners, 0.4 points of PAE at slow_hot,
+and about 0.035 in the swing ratio at slow_cold, whose 1e-4 run lies outside
+the 0.8 to 1.25 window (1.255). The tighter tolerance does not make the
+transient robust either: the netlist before the move stopped at slow_cold at
+reltol 1e-4 at 9.61 ns, in the last level, with a timestep too small in the
+bias's xqt2. The deck keeps the default tolerance. Which tolerance the
+staircase is judged at, and its settling and timestep margins at the top
+levels, are open.
 
 :Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner on copies
    of the deck with ``reltol=1e-4`` added to its ``.option`` line, and at
