@@ -813,3 +813,76 @@ for 30 ns. On the first cut (-9.37 dBm available) its output power after
 30 ns was 1.857 dBm against 1.808 dBm after 0.5 ns, a difference of 0.05 dB
 (schematic, tt). The bench now holds the redesigned amplifier's level
 (-13.53 dBm available), and has not been run on it yet.
+
+Held ledger at slow_hot
+-----------------------
+
+The ledger below splits the amplifier's DC and RF power by device row at
+the held 1 dB point at slow_hot, on the circuit of commit a199663
+(schematic, held). It was made with a development held deck that is not
+kept in the project: the supplies, reference current, 2 x 50 ohm source and
+load of benches/psweep.sp around pa, driven at 1.3 dBm available for 20 ns,
+then 2.1 dBm and 2.9 dBm for 7 ns each, with gear and a 0.3 ps largest step.
+Each level is read over its last 1 ns (135 periods) from the same terminal
+straps and nodes that the psweep post reads, plus each row's base node and
+each device's thermal node. Compression is taken against the staircase's
+small-signal gain (10.74 dB), and every figure is interpolated at 1 dB of
+compression, which falls at 2.17 dBm available. A 7 ns level is 1.25
+thermal time constants, so less than 0.2 K of each step's temperature rise
+is still to come when a level is read.
+
+The held 1 dB point lies at 11.82 dBm with a PAE of 4.69% from 290.1 mW
+(output stage 128.3 mW, drivers 154.3 mW, bias 7.6 mW), against 12.48 dBm
+and 5.19% on the staircase. The levels read 11.23 dBm at 4.36% (0.73 dB
+compressed), 11.78 dBm at 4.67% (0.97 dB) and 12.22 dBm at 4.88% (1.32 dB).
+
+In the table, supply DC is the row's collector DC current times its supply
+at the bench source, so it includes its dropping resistor, choke and share
+of the supply feed. Device DC is Vce Ic + Vbe Ib from the means at the
+device terminals. RF powers are the fundamental into the emitter and out of
+the collector, both sides. Dissipation is the mean of the instantaneous
+power into the device's terminals, and the temperature rise is the mean of
+the device's thermal node, at rest (the deck's operating point) and at the
+held 1 dB point. The rise equals the dissipation per device times the
+card's rth (1430 K/W for nx=10) within 5%.
+
+==============  ======  ======  =====  =====  =====  ===========  ===========
+row             supply  device  RF in  RF     gain   dissipated   rise (K),
+                DC      DC      (mW)   out    (dB)   (mW)         rest /
+                (mW)    (mW)           (mW)                       1 dB
+==============  ======  ======  =====  =====  =====  ===========  ===========
+D0              9.3     8.4     1.51   2.49   2.17   7.3          2.6 / 10.7
+D1              24.2    20.0    1.50   5.05   5.27   16.4         11.9 / 11.5
+D2              50.8    40.8    3.30   9.84   4.74   34.1         12.0 / 12.1
+D3              70.0    57.3    7.73   12.70  2.15   51.3         5.4 / 9.0
+stack lower     128.3   62.9    10.60  18.53  2.43   54.7         5.4 / 12.7
+stack upper             64.0    15.99  19.93  0.96   57.1         4.7 / 13.3
+bias            7.6
+total           290.1           1.62   15.21
+==============  ======  ======  =====  =====  =====  ===========  ===========
+
+The stack's supply DC covers both of its rows. The networks between the
+rows lose the following at the same point.
+
+=====================  =========  ==========
+network                lost (mW)  loss (dB)
+=====================  =========  ==========
+match_in, to D0        0.11       0.30
+mid0, D0 to D1         0.99       2.20
+mid1, D1 to D2         1.75       1.85
+mid2, D2 to D3         2.11       1.05
+mid3, D3 to stack      2.10       0.78
+mid node, lower to up  2.54       0.64
+match_out              4.72       1.17
+=====================  =========  ==========
+
+Three things stand out. The rows add RF power at 7 to 15% of their supply
+DC: D3 and the output stage turn 70 and 128 mW into 5.0 and 9.3 mW of added
+power, because at slow_hot a common-base row passes only about 0.6 of its
+emitter's fundamental current to its load. The drivers lose 27.8 mW between
+their supply and their terminals, mostly in the dropping resistors, and
+those resistors also take the collectors' headroom (D1 reaches 0.41 V of
+Vce at the held 1 dB point, D2 0.59 V, D3 0.66 V). The drive heats D0, D3
+and the output stage by 3.6 to 8.6 K over their rest, while the class-A D1
+and D2 stay at their rest temperature, so the staircase's 0.66 dB advantage
+comes from the clamped rows and D0.
