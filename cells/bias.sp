@@ -3,7 +3,7 @@
 + rwidlar=540 r_drv0=1152 r_drv1=206 r_drv2=183 r_drv3=546 r_low=210 units_flat=2
 + rb_drv0=3.0k rb_drv1=7.95k rb_drv2=15.6k rb_drv3=4.53k rb_low=3.06k
 + rdiv=4.4k rsense=30 units_load=8 units_pass=10 rbleed=22k rdegen=1.5k nx_offset=9 m_offset=5 rzero=10k cmiller=1p cstart=0.5p
-+ ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cdec_vcc=10p rdamp_vcc=5 cwire=2f
++ ccomp=0.3p cdec=1p rdamp=100 cdec_high=10p rdamp_high=40 cdec_vcc=10p rdamp_vcc=3 cwire=2f
 
 * Each output sits at the Vbe of its reference HBT plus the drop of the
 * reference resistor, and that drop is a PMOS copy of the Widlar current. With
@@ -161,7 +161,10 @@ xrdh dh gnd gnd rppd w=8e-6 l={(rdamp_high-8.75)/32.5*1e-6} b=0
 * The bias draws the stages' base currents, which step with every level of
 * the drive. Without a decap its supply node rang near 10 GHz with the 0.5 nH
 * supply feed for the whole of a 0.5 ns level at fast_cold. 10 pF behind
-* 5 ohm damps that resonance, as in every interstage.
+* 3 ohm damps that resonance. With 5 ohm, as in every interstage, and the
+* drivers fed through 1 to 4 ohm, the supply current still moved 1.00%
+* within a level of the power sweep at fast_cold (at most 0.91% with 3 ohm,
+* 1.09% with 7).
 xcvcc vcc dvcc cap_cmim w={sqrt(cdec_vcc/1.5e-3)} l={sqrt(cdec_vcc/1.5e-3)}
 xrvcc dvcc gnd gnd rsil w=10e-6 l={(rdamp_vcc-0.9)/7*10e-6} b=0
 

@@ -11,10 +11,12 @@
 * bias
 xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias
 
-* Dropping resistors of 20, 16, 8 and 5 ohm (in mid0 to mid3) feed the
-* collectors of D0 to D3. They drop 0.1 to 0.2 V at oP1dB, less than the
-* plan's 0.3 V, because at slow_hot the swing of D2 and D3, not their peak
-* Vce, sets Psat and PAE.
+* Dropping resistors of 20, 4, 2 and 1 ohm (in mid0 to mid3) feed the
+* collectors of D0 to D3. At slow_hot the drivers' collectors reach their
+* knee before the stack does, so D1 to D3 keep nearly all of their supply
+* (under 40 mV of drop at oP1dB) and their resistors only damp the chokes'
+* 25 GHz resonance. D0 draws a few mA, so its 20 ohm costs little swing and
+* keeps its peak Vce through Psat where it was.
 
 * input match and D0
 * Every driver's emitter returns to ground through 44 to 56 pH (0.35 to 0.45
@@ -31,7 +33,7 @@ xd1 e1p e1n c1p c1n vb1 ground1 plate1p plate1n driver_tied devices=1 nx=10 lstr
 + rfeed=200
 
 * D2
-xmid1 c1p c1n e2p e2n vcc_drv ground2 match_mid rdrop=16 lchoke=300p cshunt=7f cblock=1p lseries=39.4p
+xmid1 c1p c1n e2p e2n vcc_drv ground2 match_mid rdrop=4 lchoke=300p cshunt=7f cblock=1p lseries=39.4p
 + lshunt=44p
 xd2 e2p e2n c2p c2n vb2 ground2 plate2p plate2n driver_tied devices=2 nx=10 lstrap=0.2p ctie=1p rtie=40
 + rfeed=200
@@ -39,15 +41,18 @@ xd2 e2p e2n c2p c2n vb2 ground2 plate2p plate2n driver_tied devices=2 nx=10 lstr
 * D3
 * Its two base decaps share one plate, so the differential mode sees the
 * 8 pF decaps in series and the common mode the 10 ohm leg to the leads.
-xmid2 c2p c2n e3p e3n vcc_drv ground3 match_mid rdrop=8 wdrop=20e-6 lchoke=300p cshunt=5.5f cblock=1p
+* Its base feeds are 34 ohm, not 30, because with its collector fed through
+* 1 ohm the vb_drv3 follower rang more after a load step (ring ratio 0.432
+* against 0.423 at fast_hot); 34 ohm gives 0.419.
+xmid2 c2p c2n e3p e3n vcc_drv ground3 match_mid rdrop=2 wdrop=20e-6 lchoke=300p cshunt=5.5f cblock=1p
 + lseries=19.7p lshunt=60p
 xd3 e3p e3n c3p c3n vb3 ground3 plate3 plate3 driver devices=4 nx=10 cdec=8p rdec=0.15 wdec=120e-6
-+ rfeed=30 cwire=6f
++ rfeed=34 cwire=6f
 xleg3 plate3 leg3 gnd rsil w=10e-6 l={(10-0.9)/7*10e-6} b=0
 
 * output stack
 * The stack's emitter return is the 20 pH shunt inductor of mid3, 0.16 ohm.
-xmid3 c3p c3n e4p e4n vcc_drv ground4 match_mid rdrop=5 wdrop=40e-6 cfeed=200f lchoke=200p cshunt=1f
+xmid3 c3p c3n e4p e4n vcc_drv ground4 match_mid rdrop=1 wdrop=40e-6 cfeed=200f lchoke=200p cshunt=1f
 + cblock=1p lseries=12.1p lshunt=20p
 xstack e4p e4n midp midn colp coln vblow vbhigh ground4 plate4p plate4n platecbp platecbn stack
 xmout colp coln midp midn outp outn vcc_out ground5 match_out

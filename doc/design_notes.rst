@@ -886,3 +886,147 @@ Vce at the held 1 dB point, D2 0.59 V, D3 0.66 V). The drive heats D0, D3
 and the output stage by 3.6 to 8.6 K over their rest, while the class-A D1
 and D2 stay at their rest temperature, so the staircase's 0.66 dB advantage
 comes from the clamped rows and D0.
+
+Each entry below is one attempt at the PAE margin at slow_hot, judged on
+the staircase (``signoff sim signoff/jelpa.toml psweep --corner slow_hot``,
+on a copy of the project with the one change) and, where it was run, on
+the development held deck of the ledger, with its levels moved up with the
+staircase's input 1 dB point (2.1, 2.9 and 3.7 dBm available). The targets
+for the schematic at slow_hot are a staircase PAE at oP1dB of at least 5.8%,
+and a held oP1dB of at least 11 dBm with a held PAE there of at least 5.3%.
+Before the first attempt the staircase gave 12.48 dBm at 5.19% from
+302.8 mW and the held run 11.82 dBm at 4.69% from 290.1 mW.
+
+Class-A current of D1 and D2 cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: D1 and D2 take 75 mW of supply DC at the held 1 dB point for
+   10.1 mW of added RF power (ledger above).
+:Cause: Both run class A, so their DC does not fall with the drive.
+:Fix: None kept. D1 and D2 at 12 and 14 bias units instead of 16 and 18
+   saved 18 mW at the staircase's oP1dB, but the small-signal gain at
+   slow_hot fell from 10.74 to 9.21 dB, because their gain there rises
+   with their density. The staircase gave 12.07 dBm at 4.69% from
+   284.7 mW: the lower oP1dB and the larger input power cost more than the
+   DC saved. No held run was made.
+:Run: the staircase at slow_hot with ``m=12`` and ``m=14`` in the D1 and D2
+   reference mirrors of cells/bias.sp.
+
+Higher load line for D3
+~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: D3 turns 70 mW of supply DC into 5.0 mW of added RF power at the
+   held 1 dB point, with 0.6 V of its 1.19 V of Vce unused by the swing.
+:Cause: D3 sees a 25.5 ohm load line, so it delivers its power as current.
+:Fix: None kept. The series inductor of mid3 at 16 pH instead of 12.1 pH
+   raised D3's load line to 37.6 ohm, but D3's gain at oP1dB fell from
+   2.08 to 1.54 dB and the small-signal gain to 9.80 dB. The staircase gave
+   11.90 dBm at 4.51% from 296.9 mW. The collector's own output resistance
+   at 135 GHz (about 35 ohm for 40 emitters at slow_hot, see npn13G2 at
+   135 GHz, "Common-base ports at 135 GHz") lies beside the load, so a
+   higher load line sends more of D3's current into the device. No held run
+   was made.
+:Run: the staircase at slow_hot with ``lseries=16p`` on xmid3 in
+   cells/pa.sp.
+
+Driver headroom taken by the dropping resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At the held 1 dB point D1's Vce reaches 0.41 V, D2's 0.59 V and
+   D3's 0.66 V, while the output stage still has room, and the drivers lose
+   27.8 mW between their supply and their terminals.
+:Cause: The 16, 8 and 5 ohm resistors that feed D1, D2 and D3 drop 0.12 to
+   0.14 V of the 1.45 V supply at the held 1 dB point, and D1 and D2, the
+   rows that droop first, run out of swing before their current.
+:Fix: D1, D2 and D3 fed through 4, 2 and 1 ohm (each drops under 40 mV at
+   oP1dB). D0 keeps 20 ohm, because it draws only a few mA and lower values
+   raise its peak Vce through Psat (2.34 to 2.51 V with 5 ohm at slow_hot)
+   for 0.05 points of PAE. The feed resistors only have to damp the chokes'
+   25 GHz resonance with their bypass caps: with every lead doubled the
+   least K at fast_cold was 615 and the largest \|Delta\| 0.998 (its 1 GHz
+   value, as before), and quiet_internal at fast_cold rang 0.143 mV, the
+   same as before the change. The table gives the steps at slow_hot. The
+   gap closed from 1.06 to 0.89 dB, and the small-signal gain rose from
+   10.74 to 10.96 dB.
+:Run: the staircase at slow_hot for each step; the held deck for three of
+   them; ``sparam_leads`` and ``quiet_internal`` at fast_cold on the 5, 4,
+   2 and 1 ohm step and ``quiet_internal`` at fast_cold before the change.
+
+==============  =========  ========  ========  =========  ========  ========
+feeds, D0 to    staircase  PAE (%)   DC (mW)   held       PAE (%)   DC (mW)
+D3 (ohm)        oP1dB                          oP1dB
+                (dBm)                          (dBm)
+==============  =========  ========  ========  =========  ========  ========
+20, 16, 8, 5    12.48      5.19      302.8     11.82      4.69      290.1
+20, 16, 5, 3    12.74      5.42      309.9     12.14      4.91      298.3
+20, 16, 3, 1.5  12.89      5.54      314.0
+20, 8, 5, 3     13.02      5.59      319.5
+10, 8, 3, 1.5   13.24      5.73      326.1
+5, 4, 2, 1      13.44      5.85      333.4     13.08      5.57      328.2
+20, 4, 2, 1     13.34      5.81      329.1     12.94      5.48      322.9
+==============  =========  ========  ========  =========  ========  ========
+
+With 20, 4, 2 and 1 ohm the held 1 dB point lies at 2.98 dBm delivered. D1,
+D2 and D3 now lose 2.2, 5.9 and 7.9 mW between supply and terminals (4.2,
+10.0 and 12.7 mW before), the output stage delivers 25.8 mW at the upper
+collectors (19.9 mW before), and every row but D0 runs 1 to 2 K warmer.
+
+Stack split centred at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the drivers' new feeds the stack's DC split at oP1dB is
+   133 mV off centre at slow_hot (row vce_imbalance), the upper device
+   having the larger Vce.
+:Cause: See "Stack split moved by the oP1dB current": the stack's current
+   at oP1dB is now higher still.
+:Fix: None kept. vb_high raised about 32 mV by 15 copies of the level
+   shifter's nx=9 device instead of 5, and about 32 mV more by a divider of
+   4.07k over 4.73k instead of 4.4k over 4.4k, centred the split at slow_hot
+   (68 mV, then 3 mV). The staircase gave 13.47 dBm at 5.95% from
+   331.1 mW, and the held run 13.04 dBm at 5.59% from 324.6 mW, 0.11
+   points over the same feeds without it. At fast_hot the same change put
+   the split 108 mV off centre (10 mV without it) and the swing ratio at
+   0.806 against its 0.8 limit, and the sweep at fast_cold failed its
+   settling test (1.03%), so it was not kept. A vb_high that follows
+   the stack current, not its base current, remains the lever for this
+   split.
+:Run: the staircase at slow_hot with ``m_offset=15`` and with the divider
+   as well, and at fast_hot and fast_cold with both; the held deck with
+   both.
+
+Bias supply unsettled at fast_cold after the feed change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the drivers' new feeds the psweep post at fast_cold failed
+   its settling test: the bias supply current moved 1.00% within level 13
+   (0.96% before the change).
+:Cause: At every step of the drive the bias supply current rises by up to
+   20% within 0.2 ns and falls back over the rest of the 0.5 ns level (read
+   in bins of three periods from the record), and it is still falling at
+   the end of the level. The bias cell's supply decap, 10 pF behind 5 ohm
+   against the 0.5 nH feed, sets how fast it falls.
+:Fix: 3 ohm instead of 5 ohm behind the bias cell's 10 pF supply decap.
+   The largest move within a level at fast_cold is then 0.91% (level 18),
+   and 0.88% at level 13. 7 ohm gave 1.09%.
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner fast_cold`` with
+   rdamp_vcc of 3, 5 and 7 ohm, each record's bias supply current read per
+   level and in bins of three periods.
+
+vb_drv3 ringing more with D3's new feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With D3 fed through 1 ohm, project row bias_ring_ratio read
+   0.432 at fast_hot (vb_drv3) against 0.423 before, and 0.375 at tt
+   against 0.374.
+:Cause: The ring ratio of vb_drv3 rises steadily as D3's feed falls: 0.423,
+   0.427, 0.429 and 0.432 at fast_hot with 5, 3, 2 and 1 ohm. The bias
+   supply's 3 ohm damping leaves it at 0.423.
+:Fix: D3's base feeds (rfeed of xd3) at 34 ohm instead of 30 ohm, the
+   lever of "Bias loops ringing after a load step": 0.419 at fast_hot
+   (0.407 with 38 ohm). The feed's RC with D3's 8 pF decap grows, so the
+   psweep at fast_cold was run again: its largest move within a level is
+   0.90% with 34 ohm and 0.95% with 38 ohm, so 34 ohm is kept.
+:Run: ``signoff sim signoff/jelpa.toml bias_step --corner fast_hot`` on the
+   circuit before the feed change, with only the bias supply's damping
+   changed, and with D3 fed through 1, 2 and 3 ohm and based through 30,
+   34 and 38 ohm; ``psweep --corner fast_cold`` with 34 and 38 ohm.
