@@ -11,12 +11,12 @@
 * bias
 xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias
 
-* Dropping resistors of 20, 4, 2 and 1 ohm (in mid0 to mid3) feed the
+* Dropping resistors of 15, 4, 2 and 1 ohm (in mid0 to mid3) feed the
 * collectors of D0 to D3. At slow_hot the drivers' collectors reach their
-* knee before the stack does, so D1 to D3 keep nearly all of their supply
-* (under 40 mV of drop at oP1dB) and their resistors only damp the chokes'
-* 25 GHz resonance. D0 draws a few mA, so its 20 ohm costs little swing and
-* keeps its peak Vce through Psat where it was.
+* knee before the stack does, so D1 to D3 drop under 40 mV at oP1dB and
+* their resistors only damp the chokes' 25 GHz resonance. D0 keeps 15 ohm
+* (about 55 mV): with 10 ohm the overdriven D1 stopped the power sweep at
+* fast_hot (timestep too small).
 
 * input match and D0
 * Every driver's emitter returns to ground through 44 to 56 pH (0.35 to 0.45
@@ -27,7 +27,7 @@ xd0 e0p e0n c0p c0n vb0 ground0 plate0p plate0n driver_tied devices=2 nx=2 lstra
 + rfeed=200
 
 * D1
-xmid0 c0p c0n e1p e1n vcc_drv ground1 match_mid rdrop=20 lchoke=300p cshunt=3f cblock=1p lseries=78p
+xmid0 c0p c0n e1p e1n vcc_drv ground1 match_mid rdrop=15 lchoke=300p cshunt=3f cblock=1p lseries=78p
 + lshunt=47p
 xd1 e1p e1n c1p c1n vb1 ground1 plate1p plate1n driver_tied devices=1 nx=10 lstrap=0.2p ctie=1p rtie=40
 + rfeed=200
