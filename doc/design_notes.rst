@@ -890,8 +890,9 @@ comes from the clamped rows and D0.
 Each entry below is one attempt at the PAE margin at slow_hot, judged on
 the staircase (``signoff sim signoff/jelpa.toml psweep --corner slow_hot``,
 on a copy of the project with the one change) and, where it was run, on
-the development held deck of the ledger, with its levels moved up with the
-staircase's input 1 dB point (2.1, 2.9 and 3.7 dBm available). The targets
+the development held deck of the ledger, with its three levels moved up
+with the staircase's input 1 dB point (1.5, 2.3 and 3.1 dBm available for
+the first step, 2.1, 2.9 and 3.7 dBm for the later ones). The targets
 for the schematic at slow_hot are a staircase PAE at oP1dB of at least 5.8%,
 and a held oP1dB of at least 11 dBm with a held PAE there of at least 5.3%.
 Before the first attempt the staircase gave 12.48 dBm at 5.19% from
@@ -1030,3 +1031,99 @@ vb_drv3 ringing more with D3's new feed
    circuit before the feed change, with only the bias supply's damping
    changed, and with D3 fed through 1, 2 and 3 ohm and based through 30,
    34 and 38 ohm; ``psweep --corner fast_cold`` with 34 and 38 ohm.
+
+PAE at its target's edge after D3's base feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With D3 based through 34 ohm the staircase at slow_hot read
+   5.799% at oP1dB (5.807% with 30 ohm), under the 5.8% target.
+:Cause: D0 still drops 70 mV in its 20 ohm feed at oP1dB and reaches
+   0.47 V of Vce at the held 1 dB point.
+:Fix: D0 fed through 15 ohm: 13.37 dBm at 5.81% from 330.3 mW on the
+   staircase. With 10 ohm the staircase gave 5.83% at slow_hot and the
+   held run 13.02 dBm at 5.53%, but the sweep at fast_hot stopped at
+   8.1 ns with timestep too small in D1, overdriven at the top of the
+   sweep, so 10 ohm was not kept. D0's peak Vce through Psat at slow_hot
+   rose from 2.34 to 2.40 V with 15 ohm (project row peak_vce, open).
+:Run: the staircase at slow_hot and fast_hot with ``rdrop=15`` on xmid0,
+   and at slow_hot, fast_cold, fast_hot, tt and slow_cold with
+   ``rdrop=10``; the held deck at slow_hot with 10 ohm.
+
+Held ledger of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the feeds at 15, 4, 2 and 1 ohm, D3 based through 34 ohm and the bias
+supply damped with 3 ohm, the same held deck (2.1, 2.9 and 3.7 dBm
+available, compression against the staircase's 10.95 dB) puts the held
+1 dB point at 12.97 dBm with a PAE of 5.49% from 323.9 mW (output stage
+146.6 mW, drivers 169.4 mW, bias 7.9 mW), at 3.12 dBm available. The
+staircase gives 13.37 dBm at 5.81% from 330.3 mW. The ledger at the held
+1 dB point, in the columns of the first table (the temperatures at rest
+come from the operating point of the step with D0 fed through 10 ohm):
+
+==============  ======  ======  =====  =====  =====  ===========  ===========
+row             supply  device  RF in  RF     gain   dissipated   rise (K),
+                DC      DC      (mW)   out    (dB)   (mW)         rest /
+                (mW)    (mW)           (mW)                       1 dB
+==============  ======  ======  =====  =====  =====  ===========  ===========
+D0              10.5    9.5     1.88   3.11   2.19   8.2          2.6 / 11.9
+D1              25.9    23.7    1.87   6.47   5.40   19.0         13.1 / 13.3
+D2              54.8    48.9    4.24   12.56  4.72   40.4         13.3 / 14.2
+D3              78.1    70.2    9.86   16.75  2.30   61.8         5.7 / 10.9
+stack lower     146.6   70.7    13.99  23.89  2.32   60.4         5.4 / 13.9
+stack upper             74.1    20.64  25.95  0.99   65.0         4.7 / 15.2
+bias            7.9
+total           323.9           2.01   19.81
+==============  ======  ======  =====  =====  =====  ===========  ===========
+
+The networks lose what they lost before in dB (mid0 2.22, mid1 1.84, mid2
+1.06, mid3 0.78, mid node 0.64, match_out 1.17 dB). The PAE came from the
+drivers' headroom: the held 1 dB point lies 1.15 dB higher for 12% more
+DC.
+
+Figures of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drivers are fed through 15, 4, 2 and 1 ohm, D3 is based through 34 ohm
+and the bias supply decap is damped with 3 ohm. The table gives the locked
+rows of the benches that these changes can move, from ``signoff sim
+signoff/jelpa.toml BENCH --corner CORNER`` on that circuit (schematic).
+
+=========================  ======  ========  =========  ========  =========  ===============
+row                        tt      slow_hot  slow_cold  fast_hot  fast_cold  limit
+=========================  ======  ========  =========  ========  =========  ===============
+S21 (dB)                   19.36   11.49     16.52      18.36     20.27      at least 9
+least K                    5760    9847      8273       3378      2263       over 1
+largest \|Delta\|          0.998   0.998     0.998      0.998     0.998      under 1
+tone gain (dB)             19.60   10.91     16.08      19.20     21.16      at least 9
+oP1dB (dBm)                16.50   13.37     14.97      17.59     17.60      at least 10
+gap (dB)                   0.62    0.90      1.10       0.24      0.14       at most 1.5
+PAE at oP1dB (%)           11.25   5.81      9.13       10.59     11.85      at least 5
+back-off current ratio     0.364   0.505     0.421      0.343     0.340      at most 0.85
+swing ratio                1.121   1.038     1.222      0.853     0.848      0.8 to 1.25
+=========================  ======  ========  =========  ========  =========  ===============
+
+Quiescent power is 126.4 mW at tt (124.5 mW before), and the start-up
+rows read as before (15.9 mA at tt, 13.1 mA at slow_cold and 13.7 mA at
+fast_cold, settled within 1.05 mV). The quiet ring is 0.0083 to 0.022 mV at
+tt, slow_hot, slow_cold and fast_cold (at fast_hot 0.017 mV with D0 fed
+through 20 ohm, the only step not run again), quiet_internal rings
+0.139 mV at fast_cold, and with every lead doubled the least K is 1819 at
+slow_hot and 611 at fast_cold. bias_ring_ratio reads 0.364 at tt and 0.419
+at fast_hot (0.374 and 0.423 before). The psweep at fast_cold settles, but only
+just: its bias supply current moves at most 0.97% within a level
+(level 18), against the test's 1% and 0.96% before these changes. At slow_hot
+the held 1 dB point lies at 12.97 dBm with a PAE of 5.49% from 323.9 mW.
+
+The changes cost some of the project's open rows, which stay in
+signoff/pending:
+
+- vce_imbalance: 135 mV at slow_hot (95 mV before), 81 mV at slow_cold,
+  41 mV at tt, met at the fast corners. The stack's current at oP1dB is
+  higher again, see "Stack split centred at slow_hot".
+- peak_current_per_emitter and peak_vce through Psat: 5.96 to 7.94 mA per
+  emitter and 2.40 to 3.02 V (6.65 to 7.52 mA and 2.29 to 3.08 V before),
+  because the drivers now swing further at the Psat level.
+- bias_drift: 17.1 mV at slow_hot with D0 fed through 10 ohm (limit 20 mV,
+  about 14 mV before), because the drivers drive the stack harder at
+  +10 dBm and the upper base current lifts vb_high.
