@@ -161,8 +161,8 @@ xrdh dh gnd gnd rppd w=8e-6 l={(rdamp_high-8.75)/32.5*1e-6} b=0
 * The bias draws the stages' base currents, which step with every level of
 * the drive. Without a decap its supply node rang near 10 GHz with the 0.5 nH
 * supply feed for the whole of a 0.5 ns level at fast_cold. 10 pF behind
-* 3 ohm damps that resonance. With 5 ohm, as in every interstage, and the
-* drivers fed through 1 to 4 ohm, the supply current still moved 1.00%
+* 3 ohm damps that resonance. With 5 ohm, as in every interstage, and D1 to
+* D3 fed through 1 to 4 ohm, the supply current still moved 1.00%
 * within a level of the power sweep at fast_cold (at most 0.91% with 3 ohm,
 * 1.09% with 7).
 xcvcc vcc dvcc cap_cmim w={sqrt(cdec_vcc/1.5e-3)} l={sqrt(cdec_vcc/1.5e-3)}
