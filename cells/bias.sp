@@ -163,8 +163,9 @@ xrdh dh gnd gnd rppd w=8e-6 l={(rdamp_high-8.75)/32.5*1e-6} b=0
 * supply feed for the whole of a 0.5 ns level at fast_cold. 10 pF behind
 * 3 ohm damps that resonance. With 5 ohm, as in every interstage, and D1 to
 * D3 fed through 1 to 4 ohm, the supply current still moved 1.00%
-* within a level of the power sweep at fast_cold (at most 0.91% with 3 ohm,
-* 1.09% with 7).
+* within a level of the power sweep at fast_cold (at most 0.91% with 3 ohm
+* and 1.09% with 7 while D0 was fed through 20 ohm, 0.97% with 3 ohm as
+* built).
 xcvcc vcc dvcc cap_cmim w={sqrt(cdec_vcc/1.5e-3)} l={sqrt(cdec_vcc/1.5e-3)}
 xrvcc dvcc gnd gnd rsil w=10e-6 l={(rdamp_vcc-0.9)/7*10e-6} b=0
 
