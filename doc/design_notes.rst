@@ -884,195 +884,317 @@ The stack is to be drawn, and a drawn cell holds no ideal element, so its
 every device terminal that a post reads, and pa.sp joins the ports through
 the straps as follows (the n side mirrors the p side).
 
-=====================  ==========  ====================  ================
-strap                  stack port  pa net, device side   pa net, far side
-=====================  ==========  ====================  ================
-rstackemitterp         ep          lowep                 e4p
-rstackcollectorp       cp          lowcp                 midp
-rstackupperemitterp    ump         upep                  midp
-rstackuppercollectorp  ucp         upcp                  colp
-=====================  ==========  ====================  ================
+=====================  ==========  ====================  =========
+Held ledger at slow_hot
+-----------------------
 
-The lower collectors and the upper emitters meet only at midp and midn, the
-nodes that match_out's mid-node inductors see. The posts find a row either
-from straps inside its cell (the drivers, which are not drawn) or from straps
-in pa.sp that reach a device terminal through the cell's port. Such a strap
-is named after its instance (r, the instance name without its x, the row
-word, emitter or collector, the side), so the rows keep their names stack
-and stack_upper, and the upper row stays last. pa.sp sets no parameter on
-xstack. The stack keeps its estimated wire loads until it is drawn, now on
-its ports, that is on the device side of the straps (the mid node's 4 fF on
-the lower collectors). The straps therefore carry the wire loads' currents
-too, as they will carry the extracted wiring's.
+The ledger below splits the amplifier's DC and RF power by device row at
+the held 1 dB point at slow_hot, on the circuit of commit a199663
+(schematic, held). It was made with a development held deck that is not
+kept in the project: the supplies, reference current, 2 x 50 ohm source and
+load of benches/psweep.sp around pa, driven at 1.3 dBm available for 20 ns,
+then 2.1 dBm and 2.9 dBm for 7 ns each, with gear and a 0.3 ps largest step.
+Each level is read over its last 1 ns (135 periods) from the same terminal
+straps and nodes that the psweep post reads, plus each row's base node and
+each device's thermal node. Compression is taken against the staircase's
+small-signal gain (10.74 dB), and every figure is interpolated at 1 dB of
+compression, which falls at 2.17 dBm available. A 7 ns level is 1.25
+thermal time constants, so less than 0.2 K of each step's temperature rise
+is still to come when a level is read.
 
-The table compares psweep, sparam and alpha at tt on the commit before the
-move and after it, with the benches as they are and with psweep at
-reltol=1e-4 (a copy of the deck, not kept).
+The held 1 dB point lies at 11.82 dBm with a PAE of 4.69% from 290.1 mW
+(output stage 128.3 mW, drivers 154.3 mW, bias 7.6 mW), against 12.48 dBm
+and 5.19% on the staircase. The levels read 11.23 dBm at 4.36% (0.73 dB
+compressed), 11.78 dBm at 4.67% (0.97 dB) and 12.22 dBm at 4.88% (1.32 dB).
 
-===================================  ======  ======  ===========  ===========
-figure (tt)                          before  after   before,      after,
-                                                     reltol 1e-4  reltol 1e-4
-===================================  ======  ======  ===========  ===========
-op1db_dbm                            16.47   16.47   16.39        16.39
-gap_db                               0.576   0.575   0.656        0.655
-psat_dbm                             17.05   17.04   17.04        17.04
-pae_op1db_pct                        11.26   11.27   11.33        11.33
-pdc_op1db_mw                         385.1   385.0   374.8        374.9
-swing_ratio                          1.123   1.123   1.115        1.115
-vce_imbalance_v                      0.0415  0.0405  0.0448       0.0447
-peak terminal current (mA/emitter)   7.04    7.44    6.40         6.40
-peak transport current (mA/emitter)          6.11    5.11         5.11
-current_ratio_stack_ss               1.599   1.676   1.599        1.676
-current_ratio_stack_upper_ss         1.870   2.097   1.870        2.097
-load_line_stack_upper_op1db_ohm      81.70   81.73   82.29        82.28
-S21 (dB)                             19.28   19.28
-alpha_simulated                      0.7719  0.7716
-alpha_simulated_op1db                0.7758  0.7755
-mid_node_load_ohm                    37.53   37.53
-===================================  ======  ======  ===========  ===========
+In the table, supply DC is the row's collector DC current times its supply
+at the bench source, so it includes its dropping resistor, choke and share
+of the supply feed. Device DC is Vce Ic + Vbe Ib from the means at the
+device terminals. RF powers are the fundamental into the emitter and out of
+the collector, both sides. Dissipation is the mean of the instantaneous
+power into the device's terminals, and the temperature rise is the mean of
+the device's thermal node, at rest (the deck's operating point) and at the
+held 1 dB point. The rise equals the dissipation per device times the
+card's rth (1430 K/W for nx=10) within 5%.
 
-At reltol 1e-4 every figure agrees to three or four digits, except those
-read from the stack's strap currents alone (its current ratios, its emitter
-resistance at small signal, 5.52 against 5.55 ohm, and its terminal peaks).
-Those moved because the straps now carry the wire loads' reactive currents,
-and they return exactly when the loads are put back on their former nodes in
-pa.sp. Powers, stage gains and load lines do not see a reactive current. At
-the benches' default reltol of 1e-3 the large-signal figures of one and the
-same circuit move with the order of the netlist: the copy with the wire
-loads on their former nodes gave a gap of 0.615 dB, a Vce imbalance of 37 mV
-and a terminal peak of 7.72 mA per emitter against 0.576 dB, 42 mV and 7.04
-mA before the move. The top four levels lie within 0.01 dB of each other at
-tt, so Psat fell on level 16, 17, 18 or 20 in these runs, and the class-AB
-D0's instantaneous peak through Psat depends on the time points. The same
-default tolerance reads op1db 0.08 dB high, the gap 0.08 dB low, the DC
-power at oP1dB 10 mW high and D0's peak current 20% high against reltol
-1e-4.
+==============  ======  ======  =====  =====  =====  ===========  ===========
+row             supply  device  RF in  RF     gain   dissipated   rise (K),
+                DC      DC      (mW)   out    (dB)   (mW)         rest /
+                (mW)    (mW)           (mW)                       1 dB
+==============  ======  ======  =====  =====  =====  ===========  ===========
+D0              9.3     8.4     1.51   2.49   2.17   7.3          2.6 / 10.7
+D1              24.2    20.0    1.50   5.05   5.27   16.4         11.9 / 11.5
+D2              50.8    40.8    3.30   9.84   4.74   34.1         12.0 / 12.1
+D3              70.0    57.3    7.73   12.70  2.15   51.3         5.4 / 9.0
+stack lower     128.3   62.9    10.60  18.53  2.43   54.7         5.4 / 12.7
+stack upper             64.0    15.99  19.93  0.96   57.1         4.7 / 13.3
+bias            7.6
+total           290.1           1.62   15.21
+==============  ======  ======  =====  =====  =====  ===========  ===========
 
-After the move the sweep runs and settles at the default tolerance at
-slow_hot (op1db 12.48 dBm, gap 1.059 dB, PAE 5.19%, swing ratio 1.014),
-slow_cold (14.75 dBm, 1.134 dB, 8.94%, 1.216) and fast_hot (17.59 dBm, 0.217
-dB, 10.65%, 0.856), within 0.05 dB and 0.06 points of PAE of the figures as
-built (CI run of 7254c2a). At fast_cold the staircase at the default
-tolerance sits at the edge of two failures, and the order of the netlist
-decides between them. The sweep before the move ran and settled (bias supply
-current within 0.96% in every level, against the 1% test). After the move
-the transient stopped at 8.6 ns, the start of level 18, with a timestep too
-small in D1's p device. The copy with the wire loads on their former nodes
-ran to the end but failed the settling test (1.02% within level 13). At
-reltol 1e-4 the moved netlist runs and settles at fast_cold (op1db 17.45
-dBm, gap 0.27 dB, PAE 11.81%, swing ratio 0.858, against 17.61 dBm, 0.17 dB,
-11.85% and 0.844 before the move at the default tolerance). The psweep deck
-keeps the default tolerance (see "Integration tolerance of the staircase"),
-so its sweep at fast_cold fails on the moved netlist until the staircase's
-top levels run robustly.
+The stack's supply DC covers both of its rows. The networks between the
+rows lose the following at the same point.
 
-:Run: ``signoff sim signoff/jelpa.toml psweep --corner tt``, the same with
-   ``alpha`` and ``sparam``, on the commit before the move and after it;
-   ``signoff sim signoff/jelpa.toml psweep`` at every corner after the move;
-   the same at tt and fast_cold on copies with ``reltol=1e-4`` added to the
-   deck's ``.option`` line and on a copy with the wire loads on their former
-   nodes.
+=====================  =========  ==========
+network                lost (mW)  loss (dB)
+=====================  =========  ==========
+match_in, to D0        0.11       0.30
+mid0, D0 to D1         0.99       2.20
+mid1, D1 to D2         1.75       1.85
+mid2, D2 to D3         2.11       1.05
+mid3, D3 to stack      2.10       0.78
+mid node, lower to up  2.54       0.64
+match_out              4.72       1.17
+=====================  =========  ==========
 
-Peak current from the transport current
----------------------------------------
+Three things stand out. The rows add RF power at 7 to 15% of their supply
+DC: D3 and the output stage turn 70 and 128 mW into 5.0 and 9.3 mW of added
+power, because at slow_hot a common-base row passes only about 0.6 of its
+emitter's fundamental current to its load. The drivers lose 27.8 mW between
+their supply and their terminals, mostly in the dropping resistors, and
+those resistors also take the collectors' headroom (D1 reaches 0.41 V of
+Vce at the held 1 dB point, D2 0.59 V, D3 0.66 V). The drive heats D0, D3
+and the output stage by 3.6 to 8.6 K over their rest, while the class-A D1
+and D2 stay at their rest temperature, so the staircase's 0.66 dB advantage
+comes from the clamped rows and D0.
 
-Project row peak_current_per_emitter is held to the card's ikf per emitter
-(2.25 mA), which bounds the transport current, so the psweep post reads each
-device's transport current and not its collector terminal current. The
-terminal current also carries the displacement current of the device's own
-collector capacitance, which at 135 GHz is of the order of the transport
-current itself. Power, DC current, stage gains and load lines stay on the
-terminal straps.
+Each entry below is one attempt at the PAE margin at slow_hot, judged on
+the staircase (``signoff sim signoff/jelpa.toml psweep --corner slow_hot``,
+on a copy of the project with the one change) and, where it was run, on
+the development held deck of the ledger, with its three levels moved up
+with the staircase's input 1 dB point (1.5, 2.3 and 3.1 dBm available for
+the first step, 2.1, 2.9 and 3.7 dBm for the later ones). The targets
+for the schematic at slow_hot are a staircase PAE at oP1dB of at least 5.8%,
+and a held oP1dB of at least 11 dBm with a held PAE there of at least 5.3%.
+Before the first attempt the staircase gave 12.48 dBm at 5.19% from
+302.8 mW and the held run 11.82 dBm at 4.69% from 290.1 mW.
 
-The kit's npn13G2 wraps one VBIC device (level 9), not a HICUM device, and
-ngspice reports no separate transfer current for it. Its [ic] is the
-collector current of the junction model: the transfer current less the
-base-collector junction currents (avalanche adds to it) and the parasitic
-currents, with no charge current. For an instance with m copies it gives all
-copies together (37.80 mA at m=3 against 12.60 mA for one, the same bias). A
-device of nx=10 and m=3 at a fixed Vbe of 0.85 V with its collector swung
-from 0.5 to 2.5 V keeps [ic] within 2% of its mean at 1 GHz, while at 135
-GHz its terminal current differs from [ic] by up to 45 mA. psweep saves [ic]
-of each row side's device (@q.xpa.xd0.xqp.qnpn13g2[ic] and xqn for D0, the
-same in xd1 to xd3, @q.xpa.xstack.xlowp.qnpn13g2[ic], xlown, xupp and xupn
-for the stack). These probes reach inside the cells, so the stack's vanish
-once it is drawn. The post checks that each transport current carries its
-row side's DC at rest within 2%, and prints the terminal peak beside the
-transport peak (peak_terminal_current_per_emitter_ma and
-peak_terminal_ma_per_emitter_ROW_SIDE).
+Class-A current of D1 and D2 cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the worse side of each row, transport current against
-terminal current, in mA per emitter up to the end of the Psat level. The
-default-tolerance figures at fast_cold come from the netlist before the
-move of the stack's straps (the same circuit), because the moved netlist
-stops there (see "Stack straps at the pa level").
+:Symptom: D1 and D2 take 75 mW of supply DC at the held 1 dB point for
+   10.1 mW of added RF power (ledger above).
+:Cause: Both run class A, so their DC does not fall with the drive.
+:Fix: None kept. D1 and D2 at 12 and 14 bias units instead of 16 and 18
+   saved 18 mW at the staircase's oP1dB, but the small-signal gain at
+   slow_hot fell from 10.74 to 9.21 dB, because their gain there rises
+   with their density. The staircase gave 12.07 dBm at 4.69% from
+   284.7 mW: the lower oP1dB and the larger input power cost more than the
+   DC saved. No held run was made.
+:Run: the staircase at slow_hot with ``m=12`` and ``m=14`` in the D1 and D2
+   reference mirrors of cells/bias.sp.
 
-===========  =============  =============  =============  =============
-row          tt             tt,            fast_cold      fast_cold,
-                            reltol 1e-4                   reltol 1e-4
-===========  =============  =============  =============  =============
-D0           6.11 / 7.44    5.11 / 6.40    6.51 / 7.52    6.44 / 7.43
-D1           4.16 / 5.07    3.96 / 4.91    5.28 / 6.04    5.40 / 6.10
-D2           3.91 / 4.71    3.81 / 4.63    5.15 / 5.70    5.10 / 5.68
-D3           2.88 / 3.63    2.86 / 3.59    4.48 / 5.00    4.51 / 5.04
-stack        3.70 / 4.76    3.75 / 4.90    5.29 / 6.52    5.43 / 6.81
-stack_upper  3.42 / 4.73    3.41 / 4.74    4.59 / 5.48    4.59 / 5.77
-===========  =============  =============  =============  =============
+Higher load line for D3
+~~~~~~~~~~~~~~~~~~~~~~~
 
-At the other corners after the move (default tolerance) the worst row is D0
-again, at 5.77 mA per emitter at slow_hot (terminal 6.69), 5.27 mA at
-slow_cold (6.65) and 5.75 mA at fast_hot (7.00). At slow_hot D3 (1.70 mA)
-and the upper stack row (1.94 mA, 2.96 mA at its terminal) lie under the
-limit. The transport peak is 10 to 28% under the terminal peak at tt and
-fast_cold, and the row is still missed at every corner, by D0 at 5.1 to 6.5
-mA per emitter. D0 is the class-AB input stage on 4 emitters a side, and at
-the Psat level the drive lies 8 to 10 dB past the input 1 dB point (see
-"Peak current and Vce through Psat"), so its transport current alone runs at
-two to three times ikf. The row stays in signoff/pending.
+:Symptom: D3 turns 70 mW of supply DC into 5.0 mW of added RF power at the
+   held 1 dB point, with 0.6 V of its 1.19 V of Vce unused by the swing.
+:Cause: D3 sees a 25.5 ohm load line, so it delivers its power as current.
+:Fix: None kept. The series inductor of mid3 at 16 pH instead of 12.1 pH
+   raised D3's load line to 37.6 ohm, but D3's gain at oP1dB fell from
+   2.08 to 1.54 dB and the small-signal gain to 9.80 dB. The staircase gave
+   11.90 dBm at 4.51% from 296.9 mW. The collector's own output resistance
+   at 135 GHz (about 35 ohm for 40 emitters at slow_hot, see npn13G2 at
+   135 GHz, "Common-base ports at 135 GHz") lies beside the load, so a
+   higher load line sends more of D3's current into the device. No held run
+   was made.
+:Run: the staircase at slow_hot with ``lseries=16p`` on xmid3 in
+   cells/pa.sp.
 
-:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner, at
-   fast_cold also on the commit before the move with the new post and saves,
-   and at tt and fast_cold on copies at reltol 1e-4; the device checks on a
-   one-device deck with ``show``.
+Driver headroom taken by the dropping resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Integration tolerance of the staircase
---------------------------------------
+:Symptom: At the held 1 dB point D1's Vce reaches 0.41 V, D2's 0.59 V and
+   D3's 0.66 V, while the output stage still has room, and the drivers lose
+   27.8 mW between their supply and their terminals.
+:Cause: The 16, 8 and 5 ohm resistors that feed D1, D2 and D3 drop 0.12 to
+   0.14 V of the 1.45 V supply at the held 1 dB point, and D1 and D2, the
+   rows that droop first, run out of swing before their current.
+:Fix: D1, D2 and D3 fed through 4, 2 and 1 ohm (each drops under 40 mV at
+   oP1dB). D0 keeps 20 ohm, because it draws only a few mA and lower values
+   raise its peak Vce through Psat (2.34 to 2.51 V with 5 ohm at slow_hot)
+   for 0.05 points of PAE. The feed resistors only have to damp the chokes'
+   25 GHz resonance with their bypass caps: with every lead doubled the
+   least K at fast_cold was 615 and the largest \|Delta\| 0.998 (its 1 GHz
+   value, as before), and quiet_internal at fast_cold rang 0.143 mV, the
+   same as before the change. The table gives the steps at slow_hot. The
+   gap closed from 1.06 to 0.89 dB, and the small-signal gain rose from
+   10.74 to 10.96 dB.
+:Run: the staircase at slow_hot for each step; the held deck for three of
+   them; ``sparam_leads`` and ``quiet_internal`` at fast_cold on the 5, 4,
+   2 and 1 ohm step and ``quiet_internal`` at fast_cold before the change.
 
-The benches run at ngspice's default reltol of 1e-3. The staircase's
-large-signal figures depend on it by more than some of the design's
-margins. The table gives them at the default tolerance (tt and fast_cold
-from the runs of "Stack straps at the pa level", the other corners from the
-figures as built, CI run of 7254c2a) and at reltol 1e-4 and 1e-5 on copies
-of the deck after the move.
+==============  =========  ========  ========  =========  ========  ========
+feeds, D0 to    staircase  PAE (%)   DC (mW)   held       PAE (%)   DC (mW)
+D3 (ohm)        oP1dB                          oP1dB
+                (dBm)                          (dBm)
+==============  =========  ========  ========  =========  ========  ========
+20, 16, 8, 5    12.48      5.19      302.8     11.82      4.69      290.1
+20, 16, 5, 3    12.74      5.42      309.9     12.14      4.91      298.3
+20, 16, 3, 1.5  12.89      5.54      314.0
+20, 8, 5, 3     13.02      5.59      319.5
+10, 8, 3, 1.5   13.24      5.73      326.1
+5, 4, 2, 1      13.44      5.85      333.4     13.08      5.57      328.2
+20, 4, 2, 1     13.34      5.81      329.1     12.94      5.48      322.9
+==============  =========  ========  ========  =========  ========  ========
 
-==========  =======  ===========  ========  ========  ===========
-corner      reltol   op1db (dBm)  gap (dB)  PAE (%)   swing ratio
-==========  =======  ===========  ========  ========  ===========
-tt          1e-3     16.47        0.575     11.27     1.123
-tt          1e-4     16.39        0.655     11.33     1.115
-slow_hot    1e-3     12.5         1.06      5.19      1.01
-slow_hot    1e-4     12.96        0.835     5.60      1.037
-slow_cold   1e-3     14.8         1.13      8.95      1.22
-slow_cold   1e-4     15.11        0.864     9.38      1.255
-slow_cold   1e-5     14.82        1.152     9.19      1.248
-fast_hot    1e-3     17.6         0.218     10.7      0.856
-fast_hot    1e-4     17.45        0.306     10.77     0.865
-fast_cold   1e-3     17.61        0.170     11.85     0.844
-fast_cold   1e-4     17.45        0.268     11.81     0.858
-==========  =======  ===========  ========  ========  ===========
+With 20, 4, 2 and 1 ohm the held 1 dB point lies at 2.98 dBm delivered. D1,
+D2 and D3 now lose 2.2, 5.9 and 7.9 mW between supply and terminals (4.2,
+10.0 and 12.7 mW before), the output stage delivers 25.8 mW at the upper
+collectors (19.9 mW before), and every row but D0 runs 1 to 2 K warmer.
 
-The figures do not settle monotonically as the tolerance tightens: at
-slow_cold, reltol 1e-5 lies nearer the default than 1e-4 does. The staircase
-therefore carries an integration uncertainty of 0.3 to 0.5 dB in op1db and
-0.2 to 0.3 dB in the gap at the slow corners, 0.4 points of PAE at slow_hot,
-and about 0.035 in the swing ratio at slow_cold, whose 1e-4 run lies outside
-the 0.8 to 1.25 window (1.255). The tighter tolerance does not make the
-transient robust either: the netlist before the move stopped at slow_cold at
-reltol 1e-4 at 9.61 ns, in the last level, with a timestep too small in the
-bias's xqt2. The deck keeps the default tolerance. Which tolerance the
-staircase is judged at, and its settling and timestep margins at the top
-levels, are open.
+Stack split centred at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner on copies
-   of the deck with ``reltol=1e-4`` added to its ``.option`` line, and at
-   slow_cold with ``reltol=1e-5``.
+:Symptom: With the drivers' new feeds the stack's DC split at oP1dB is
+   133 mV off centre at slow_hot (row vce_imbalance), the upper device
+   having the larger Vce.
+:Cause: See "Stack split moved by the oP1dB current": the stack's current
+   at oP1dB is now higher still.
+:Fix: None kept. vb_high raised about 32 mV by 15 copies of the level
+   shifter's nx=9 device instead of 5, and about 32 mV more by a divider of
+   4.07k over 4.73k instead of 4.4k over 4.4k, centred the split at slow_hot
+   (68 mV, then 3 mV). The staircase gave 13.47 dBm at 5.95% from
+   331.1 mW, and the held run 13.04 dBm at 5.59% from 324.6 mW, 0.11
+   points over the same feeds without it. At fast_hot the same change put
+   the split 108 mV off centre (10 mV without it) and the swing ratio at
+   0.806 against its 0.8 limit, and the sweep at fast_cold failed its
+   settling test (1.03%), so it was not kept. A vb_high that follows
+   the stack current, not its base current, remains the lever for this
+   split.
+:Run: the staircase at slow_hot with ``m_offset=15`` and with the divider
+   as well, and at fast_hot and fast_cold with both; the held deck with
+   both.
+
+Bias supply unsettled at fast_cold after the feed change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the drivers' new feeds the psweep post at fast_cold failed
+   its settling test: the bias supply current moved 1.00% within level 13
+   (0.96% before the change).
+:Cause: At every step of the drive the bias supply current rises by up to
+   20% within 0.2 ns and falls back over the rest of the 0.5 ns level (read
+   in bins of three periods from the record), and it is still falling at
+   the end of the level. The bias cell's supply decap, 10 pF behind 5 ohm
+   against the 0.5 nH feed, sets how fast it falls.
+:Fix: 3 ohm instead of 5 ohm behind the bias cell's 10 pF supply decap.
+   The largest move within a level at fast_cold is then 0.91% (level 18),
+   and 0.88% at level 13. 7 ohm gave 1.09%.
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner fast_cold`` with
+   rdamp_vcc of 3, 5 and 7 ohm, each record's bias supply current read per
+   level and in bins of three periods.
+
+vb_drv3 ringing more with D3's new feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With D3 fed through 1 ohm, project row bias_ring_ratio read
+   0.432 at fast_hot (vb_drv3) against 0.423 before, and 0.375 at tt
+   against 0.374.
+:Cause: The ring ratio of vb_drv3 rises steadily as D3's feed falls: 0.423,
+   0.427, 0.429 and 0.432 at fast_hot with 5, 3, 2 and 1 ohm. The bias
+   supply's 3 ohm damping leaves it at 0.423.
+:Fix: D3's base feeds (rfeed of xd3) at 34 ohm instead of 30 ohm, the
+   lever of "Bias loops ringing after a load step": 0.419 at fast_hot
+   (0.407 with 38 ohm). The feed's RC with D3's 8 pF decap grows, so the
+   psweep at fast_cold was run again: its largest move within a level is
+   0.90% with 34 ohm and 0.95% with 38 ohm, so 34 ohm is kept.
+:Run: ``signoff sim signoff/jelpa.toml bias_step --corner fast_hot`` on the
+   circuit before the feed change, with only the bias supply's damping
+   changed, and with D3 fed through 1, 2 and 3 ohm and based through 30,
+   34 and 38 ohm; ``psweep --corner fast_cold`` with 34 and 38 ohm.
+
+PAE at its target's edge after D3's base feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With D3 based through 34 ohm the staircase at slow_hot read
+   5.799% at oP1dB (5.807% with 30 ohm), under the 5.8% target.
+:Cause: D0 still drops 70 mV in its 20 ohm feed at oP1dB and reaches
+   0.47 V of Vce at the held 1 dB point.
+:Fix: D0 fed through 15 ohm: 13.37 dBm at 5.81% from 330.3 mW on the
+   staircase. With 10 ohm the staircase gave 5.83% at slow_hot and the
+   held run 13.02 dBm at 5.53%, but the sweep at fast_hot stopped at
+   8.1 ns with timestep too small in D1, overdriven at the top of the
+   sweep, so 10 ohm was not kept. D0's peak Vce through Psat at slow_hot
+   rose from 2.34 to 2.40 V with 15 ohm (project row peak_vce, open).
+:Run: the staircase at slow_hot and fast_hot with ``rdrop=15`` on xmid0,
+   and at slow_hot, fast_cold, fast_hot, tt and slow_cold with
+   ``rdrop=10``; the held deck at slow_hot with 10 ohm.
+
+Held ledger of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the feeds at 15, 4, 2 and 1 ohm, D3 based through 34 ohm and the bias
+supply damped with 3 ohm, the same held deck (2.1, 2.9 and 3.7 dBm
+available, compression against the staircase's 10.95 dB) puts the held
+1 dB point at 12.97 dBm with a PAE of 5.49% from 323.9 mW (output stage
+146.6 mW, drivers 169.4 mW, bias 7.9 mW), at 3.12 dBm available. The
+staircase gives 13.37 dBm at 5.81% from 330.3 mW. The ledger at the held
+1 dB point, in the columns of the first table (the temperatures at rest
+come from the operating point of the step with D0 fed through 10 ohm):
+
+==============  ======  ======  =====  =====  =====  ===========  ===========
+row             supply  device  RF in  RF     gain   dissipated   rise (K),
+                DC      DC      (mW)   out    (dB)   (mW)         rest /
+                (mW)    (mW)           (mW)                       1 dB
+==============  ======  ======  =====  =====  =====  ===========  ===========
+D0              10.5    9.5     1.88   3.11   2.19   8.2          2.6 / 11.9
+D1              25.9    23.7    1.87   6.47   5.40   19.0         13.1 / 13.3
+D2              54.8    48.9    4.24   12.56  4.72   40.4         13.3 / 14.2
+D3              78.1    70.2    9.86   16.75  2.30   61.8         5.7 / 10.9
+stack lower     146.6   70.7    13.99  23.89  2.32   60.4         5.4 / 13.9
+stack upper             74.1    20.64  25.95  0.99   65.0         4.7 / 15.2
+bias            7.9
+total           323.9           2.01   19.81
+==============  ======  ======  =====  =====  =====  ===========  ===========
+
+The networks lose what they lost before in dB (mid0 2.22, mid1 1.84, mid2
+1.06, mid3 0.78, mid node 0.64, match_out 1.17 dB). The PAE came from the
+drivers' headroom: the held 1 dB point lies 1.15 dB higher for 12% more
+DC.
+
+Figures of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drivers are fed through 15, 4, 2 and 1 ohm, D3 is based through 34 ohm
+and the bias supply decap is damped with 3 ohm. The table gives the locked
+rows of the benches that these changes can move, from ``signoff sim
+signoff/jelpa.toml BENCH --corner CORNER`` on that circuit (schematic).
+
+=========================  ======  ========  =========  ========  =========  ===============
+row                        tt      slow_hot  slow_cold  fast_hot  fast_cold  limit
+=========================  ======  ========  =========  ========  =========  ===============
+S21 (dB)                   19.36   11.49     16.52      18.36     20.27      at least 9
+least K                    5760    9847      8273       3378      2263       over 1
+largest \|Delta\|          0.998   0.998     0.998      0.998     0.998      under 1
+tone gain (dB)             19.60   10.91     16.08      19.20     21.16      at least 9
+oP1dB (dBm)                16.50   13.37     14.97      17.59     17.60      at least 10
+gap (dB)                   0.62    0.90      1.10       0.24      0.14       at most 1.5
+PAE at oP1dB (%)           11.25   5.81      9.13       10.59     11.85      at least 5
+back-off current ratio     0.364   0.505     0.421      0.343     0.340      at most 0.85
+swing ratio                1.121   1.038     1.222      0.853     0.848      0.8 to 1.25
+=========================  ======  ========  =========  ========  =========  ===============
+
+Quiescent power is 126.4 mW at tt (124.5 mW before), and the start-up
+rows read as before (15.9 mA at tt, 13.1 mA at slow_cold and 13.7 mA at
+fast_cold, settled within 1.05 mV). The quiet ring is 0.0083 to 0.022 mV at
+tt, slow_hot, slow_cold and fast_cold (at fast_hot 0.017 mV with D0 fed
+through 20 ohm, the only step not run again), quiet_internal rings
+0.139 mV at fast_cold, and with every lead doubled the least K is 1819 at
+slow_hot and 611 at fast_cold. bias_ring_ratio reads 0.364 at tt and 0.419
+at fast_hot (0.374 and 0.423 before). The psweep at fast_cold settles, but only
+just: its bias supply current moves at most 0.97% within a level
+(level 18), against the test's 1% and 0.96% before these changes. At slow_hot
+the held 1 dB point lies at 12.97 dBm with a PAE of 5.49% from 323.9 mW.
+
+The changes cost some of the project's open rows, which stay in
+signoff/pending:
+
+- vce_imbalance: 135 mV at slow_hot (95 mV before), 81 mV at slow_cold,
+  41 mV at tt, met at the fast corners. The stack's current at oP1dB is
+  higher again, see "Stack split centred at slow_hot".
+- peak_current_per_emitter and peak_vce through Psat: 5.96 to 7.94 mA per
+  emitter and 2.40 to 3.02 V (6.65 to 7.52 mA and 2.29 to 3.08 V before),
+  because the drivers now swing further at the Psat level.
+- bias_drift: 17.1 mV at slow_hot with D0 fed through 10 ohm (limit 20 mV,
+  about 14 mV before), because the drivers drive the stack harder at
+  +10 dBm and the upper base current lifts vb_high.
