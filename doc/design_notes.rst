@@ -875,7 +875,70 @@ The table gives both at their 1 dB points (schematic). The currents are the
 DC of each supply: vout for the output stage, vdrive for the drivers and
 vbias for the bias.
 
-=============================  ==========  ==========  ==========  ===
+=============================  ==========  ==========  ==========  ==========
+figure                         slow_hot    slow_hot    tt          tt
+                               staircase   held        staircase   held
+=============================  ==========  ==========  ==========  ==========
+small-signal gain (dB)         10.74       10.74       19.62       19.62
+input 1 dB point (dBm)         2.74        3.54        -2.15       -1.96
+oP1dB (dBm)                    12.48       13.28       16.47       16.66
+PAE at oP1dB (%)               5.19        5.85        11.26       11.48
+DC power at oP1dB (mW)         302.8       324.3       385.1       397.5
+output-stage supply (mA)       54.7        61.0        81.5        86.0
+driver supply (mA)             113.3       117.2       116.5       117.0
+bias supply (mA)               2.98        3.26        2.57        2.70
+=============================  ==========  ==========  ==========  ==========
+
+Held, the amplifier compresses later than in the staircase and draws more DC,
+and its PAE at the 1 dB point is higher. At one held level the output and
+the DC rise together and settle within about 15 ns. At slow_hot, from
+0.77 dBm available, the output was 10.83 dBm after 1 ns and 11.84 dBm after
+20 ns, while the output-stage current rose from 45.0 to 51.5 mA, the driver
+supply from 96.7 to 100.8 mA and the bias supply from 2.74 to 3.02 mA. The
+output moved 0.01 dB over the last 5 ns of the first level and at most
+0.01 dB over the last nanosecond of each next level. A first run whose
+levels lay 1 dB lower (from 2 dB under the staircase's point to 1 dB over
+it) gave 13.29 dBm and 5.86% at slow_hot and 16.67 dBm and 11.52% at tt.
+
+``make sweep-cw`` holds every level of the staircase at slow_hot, the first
+for 20 ns and each next one for 5 ns. It gave an oP1dB of 13.24 dBm with a
+PAE of 5.77% there, and a Psat of 13.72 dBm, so the gap is 0.48 dB against
+the staircase's 1.06 dB. The held gain rises to 11.36 dB at -1.7 dBm
+available, 0.62 dB over small signal, before it compresses. Its levels lie
+2.35 dB apart, so read the 1 dB point from bench cw, whose levels lie
+0.75 dB apart around it.
+
+The figures of both runs depend on the largest time step of the transient,
+which the held deck takes from benches/psweep.sp (0.2 ps, about 37 steps a
+period). The first 10 ns of the slow_hot held deck (1.77 dBm available)
+gave 11.52, 12.46 and 12.84 dBm of output with a largest step of 0.3, 0.2
+and 0.1 ps. The staircase with 0.1 ps gave a small-signal gain of 11.23 dB,
+an oP1dB of 12.74 dBm and a PAE there of 5.52% at slow_hot (10.74 dB,
+12.48 dBm and 5.19% with 0.2 ps), and 19.45 dB, 16.50 dBm and 11.40% at tt
+(19.62 dB, 16.47 dBm and 11.26%), so its small-signal gain lies closer to
+S21 (11.3 and 19.3 dB). These runs are the bench's own decks with only the
+step changed, run by hand with ngspice. The staircase and the held levels
+take the same step, but at slow_hot both read a few tenths of a dB low at
+0.2 ps. The staircase takes about twice the CPU
+time at 0.1 ps (363 against 186 s at slow_hot).
+
+=========================================================  ============
+run                                                        CPU (min)
+=========================================================  ============
+``signoff sim signoff/jelpa.toml cw --corner slow_hot``    14.4 to 17.6
+``make cw-tt``                                             19.1 to 20.6
+``make sweep-cw``                                          36.4
+=========================================================  ============
+
+The staircase takes 3 to 4 minutes of each run, and the held deck the rest.
+Each range is two runs of the same bench on a shared machine under
+different loads; they printed the same figures.
+The held deck saves only the ports and supplies. The slow_hot decks print
+"The temperature limiting function received NaN" once; the bench prints no
+figure that is not finite. Like every SG13G2 transient, the held deck uses
+method=gear from benches/psweep.sp, because it can otherwise stop with
+"timestep too small".
+
 Stack straps at the pa level
 ----------------------------
 
@@ -884,7 +947,199 @@ The stack is to be drawn, and a drawn cell holds no ideal element, so its
 every device terminal that a post reads, and pa.sp joins the ports through
 the straps as follows (the n side mirrors the p side).
 
-=====================  ==========  ====================  =========
+=====================  ==========  ====================  ================
+strap                  stack port  pa net, device side   pa net, far side
+=====================  ==========  ====================  ================
+rstackemitterp         ep          lowep                 e4p
+rstackcollectorp       cp          lowcp                 midp
+rstackupperemitterp    ump         upep                  midp
+rstackuppercollectorp  ucp         upcp                  colp
+=====================  ==========  ====================  ================
+
+The lower collectors and the upper emitters meet only at midp and midn, the
+nodes that match_out's mid-node inductors see. The posts find a row either
+from straps inside its cell (the drivers, which are not drawn) or from straps
+in pa.sp that reach a device terminal through the cell's port. Such a strap
+is named after its instance (r, the instance name without its x, the row
+word, emitter or collector, the side), so the rows keep their names stack
+and stack_upper, and the upper row stays last. pa.sp sets no parameter on
+xstack. The stack keeps its estimated wire loads until it is drawn, now on
+its ports, that is on the device side of the straps (the mid node's 4 fF on
+the lower collectors). The straps therefore carry the wire loads' currents
+too, as they will carry the extracted wiring's.
+
+The table compares psweep, sparam and alpha at tt on the commit before the
+move and after it, with the benches as they are and with psweep at
+reltol=1e-4 (a copy of the deck, not kept).
+
+===================================  ======  ======  ===========  ===========
+figure (tt)                          before  after   before,      after,
+                                                     reltol 1e-4  reltol 1e-4
+===================================  ======  ======  ===========  ===========
+op1db_dbm                            16.47   16.47   16.39        16.39
+gap_db                               0.576   0.575   0.656        0.655
+psat_dbm                             17.05   17.04   17.04        17.04
+pae_op1db_pct                        11.26   11.27   11.33        11.33
+pdc_op1db_mw                         385.1   385.0   374.8        374.9
+swing_ratio                          1.123   1.123   1.115        1.115
+vce_imbalance_v                      0.0415  0.0405  0.0448       0.0447
+peak terminal current (mA/emitter)   7.04    7.44    6.40         6.40
+peak transport current (mA/emitter)          6.11    5.11         5.11
+current_ratio_stack_ss               1.599   1.676   1.599        1.676
+current_ratio_stack_upper_ss         1.870   2.097   1.870        2.097
+load_line_stack_upper_op1db_ohm      81.70   81.73   82.29        82.28
+S21 (dB)                             19.28   19.28
+alpha_simulated                      0.7719  0.7716
+alpha_simulated_op1db                0.7758  0.7755
+mid_node_load_ohm                    37.53   37.53
+===================================  ======  ======  ===========  ===========
+
+At reltol 1e-4 every figure agrees to three or four digits, except those
+read from the stack's strap currents alone (its current ratios, its emitter
+resistance at small signal, 5.52 against 5.55 ohm, and its terminal peaks).
+Those moved because the straps now carry the wire loads' reactive currents,
+and they return exactly when the loads are put back on their former nodes in
+pa.sp. Powers, stage gains and load lines do not see a reactive current. At
+the benches' default reltol of 1e-3 the large-signal figures of one and the
+same circuit move with the order of the netlist: the copy with the wire
+loads on their former nodes gave a gap of 0.615 dB, a Vce imbalance of 37 mV
+and a terminal peak of 7.72 mA per emitter against 0.576 dB, 42 mV and 7.04
+mA before the move. The top four levels lie within 0.01 dB of each other at
+tt, so Psat fell on level 16, 17, 18 or 20 in these runs, and the class-AB
+D0's instantaneous peak through Psat depends on the time points. The same
+default tolerance reads op1db 0.08 dB high, the gap 0.08 dB low, the DC
+power at oP1dB 10 mW high and D0's peak current 20% high against reltol
+1e-4.
+
+After the move the sweep runs and settles at the default tolerance at
+slow_hot (op1db 12.48 dBm, gap 1.059 dB, PAE 5.19%, swing ratio 1.014),
+slow_cold (14.75 dBm, 1.134 dB, 8.94%, 1.216) and fast_hot (17.59 dBm, 0.217
+dB, 10.65%, 0.856), within 0.05 dB and 0.06 points of PAE of the figures as
+built (CI run of 7254c2a). At fast_cold the staircase at the default
+tolerance sits at the edge of two failures, and the order of the netlist
+decides between them. The sweep before the move ran and settled (bias supply
+current within 0.96% in every level, against the 1% test). After the move
+the transient stopped at 8.6 ns, the start of level 18, with a timestep too
+small in D1's p device. The copy with the wire loads on their former nodes
+ran to the end but failed the settling test (1.02% within level 13). At
+reltol 1e-4 the moved netlist runs and settles at fast_cold (op1db 17.45
+dBm, gap 0.27 dB, PAE 11.81%, swing ratio 0.858, against 17.61 dBm, 0.17 dB,
+11.85% and 0.844 before the move at the default tolerance). The psweep deck
+keeps the default tolerance (see "Integration tolerance of the staircase"),
+so its sweep at fast_cold fails on the moved netlist until the staircase's
+top levels run robustly.
+
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner tt``, the same with
+   ``alpha`` and ``sparam``, on the commit before the move and after it;
+   ``signoff sim signoff/jelpa.toml psweep`` at every corner after the move;
+   the same at tt and fast_cold on copies with ``reltol=1e-4`` added to the
+   deck's ``.option`` line and on a copy with the wire loads on their former
+   nodes.
+
+Peak current from the transport current
+---------------------------------------
+
+Project row peak_current_per_emitter is held to the card's ikf per emitter
+(2.25 mA), which bounds the transport current, so the psweep post reads each
+device's transport current and not its collector terminal current. The
+terminal current also carries the displacement current of the device's own
+collector capacitance, which at 135 GHz is of the order of the transport
+current itself. Power, DC current, stage gains and load lines stay on the
+terminal straps.
+
+The kit's npn13G2 wraps one VBIC device (level 9), not a HICUM device, and
+ngspice reports no separate transfer current for it. Its [ic] is the
+collector current of the junction model: the transfer current less the
+base-collector junction currents (avalanche adds to it) and the parasitic
+currents, with no charge current. For an instance with m copies it gives all
+copies together (37.80 mA at m=3 against 12.60 mA for one, the same bias). A
+device of nx=10 and m=3 at a fixed Vbe of 0.85 V with its collector swung
+from 0.5 to 2.5 V keeps [ic] within 2% of its mean at 1 GHz, while at 135
+GHz its terminal current differs from [ic] by up to 45 mA. psweep saves [ic]
+of each row side's device (@q.xpa.xd0.xqp.qnpn13g2[ic] and xqn for D0, the
+same in xd1 to xd3, @q.xpa.xstack.xlowp.qnpn13g2[ic], xlown, xupp and xupn
+for the stack). These probes reach inside the cells, so the stack's vanish
+once it is drawn. The post checks that each transport current carries its
+row side's DC at rest within 2%, and prints the terminal peak beside the
+transport peak (peak_terminal_current_per_emitter_ma and
+peak_terminal_ma_per_emitter_ROW_SIDE).
+
+The table gives the worse side of each row, transport current against
+terminal current, in mA per emitter up to the end of the Psat level. The
+default-tolerance figures at fast_cold come from the netlist before the
+move of the stack's straps (the same circuit), because the moved netlist
+stops there (see "Stack straps at the pa level").
+
+===========  =============  =============  =============  =============
+row          tt             tt,            fast_cold      fast_cold,
+                            reltol 1e-4                   reltol 1e-4
+===========  =============  =============  =============  =============
+D0           6.11 / 7.44    5.11 / 6.40    6.51 / 7.52    6.44 / 7.43
+D1           4.16 / 5.07    3.96 / 4.91    5.28 / 6.04    5.40 / 6.10
+D2           3.91 / 4.71    3.81 / 4.63    5.15 / 5.70    5.10 / 5.68
+D3           2.88 / 3.63    2.86 / 3.59    4.48 / 5.00    4.51 / 5.04
+stack        3.70 / 4.76    3.75 / 4.90    5.29 / 6.52    5.43 / 6.81
+stack_upper  3.42 / 4.73    3.41 / 4.74    4.59 / 5.48    4.59 / 5.77
+===========  =============  =============  =============  =============
+
+At the other corners after the move (default tolerance) the worst row is D0
+again, at 5.77 mA per emitter at slow_hot (terminal 6.69), 5.27 mA at
+slow_cold (6.65) and 5.75 mA at fast_hot (7.00). At slow_hot D3 (1.70 mA)
+and the upper stack row (1.94 mA, 2.96 mA at its terminal) lie under the
+limit. The transport peak is 10 to 28% under the terminal peak at tt and
+fast_cold, and the row is still missed at every corner, by D0 at 5.1 to 6.5
+mA per emitter. D0 is the class-AB input stage on 4 emitters a side, and at
+the Psat level the drive lies 8 to 10 dB past the input 1 dB point (see
+"Peak current and Vce through Psat"), so its transport current alone runs at
+two to three times ikf. The row stays in signoff/pending.
+
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner, at
+   fast_cold also on the commit before the move with the new post and saves,
+   and at tt and fast_cold on copies at reltol 1e-4; the device checks on a
+   one-device deck with ``show``.
+
+Integration tolerance of the staircase
+--------------------------------------
+
+The benches run at ngspice's default reltol of 1e-3. The staircase's
+large-signal figures depend on it by more than some of the design's
+margins. The table gives them at the default tolerance (tt and fast_cold
+from the runs of "Stack straps at the pa level", the other corners from the
+figures as built, CI run of 7254c2a) and at reltol 1e-4 and 1e-5 on copies
+of the deck after the move.
+
+==========  =======  ===========  ========  ========  ===========
+corner      reltol   op1db (dBm)  gap (dB)  PAE (%)   swing ratio
+==========  =======  ===========  ========  ========  ===========
+tt          1e-3     16.47        0.575     11.27     1.123
+tt          1e-4     16.39        0.655     11.33     1.115
+slow_hot    1e-3     12.5         1.06      5.19      1.01
+slow_hot    1e-4     12.96        0.835     5.60      1.037
+slow_cold   1e-3     14.8         1.13      8.95      1.22
+slow_cold   1e-4     15.11        0.864     9.38      1.255
+slow_cold   1e-5     14.82        1.152     9.19      1.248
+fast_hot    1e-3     17.6         0.218     10.7      0.856
+fast_hot    1e-4     17.45        0.306     10.77     0.865
+fast_cold   1e-3     17.61        0.170     11.85     0.844
+fast_cold   1e-4     17.45        0.268     11.81     0.858
+==========  =======  ===========  ========  ========  ===========
+
+The figures do not settle monotonically as the tolerance tightens: at
+slow_cold, reltol 1e-5 lies nearer the default than 1e-4 does. The staircase
+therefore carries an integration uncertainty of 0.3 to 0.5 dB in op1db and
+0.2 to 0.3 dB in the gap at the slow corners, 0.4 points of PAE at slow_hot,
+and about 0.035 in the swing ratio at slow_cold, whose 1e-4 run lies outside
+the 0.8 to 1.25 window (1.255). The tighter tolerance does not make the
+transient robust either: the netlist before the move stopped at slow_cold at
+reltol 1e-4 at 9.61 ns, in the last level, with a timestep too small in the
+bias's xqt2. The deck keeps the default tolerance. Which tolerance the
+staircase is judged at, and its settling and timestep margins at the top
+levels, are open.
+
+:Run: ``signoff sim signoff/jelpa.toml psweep`` at every corner on copies
+   of the deck with ``reltol=1e-4`` added to its ``.option`` line, and at
+   slow_cold with ``reltol=1e-5``.
+
 Held ledger at slow_hot
 -----------------------
 
@@ -894,6 +1149,10 @@ the held 1 dB point at slow_hot, on the circuit of commit a199663
 kept in the project: the supplies, reference current, 2 x 50 ohm source and
 load of benches/psweep.sp around pa, driven at 1.3 dBm available for 20 ns,
 then 2.1 dBm and 2.9 dBm for 7 ns each, with gear and a 0.3 ps largest step.
+That step is the one of the former held deck. Bench cw takes the
+staircase's 0.2 ps and reads the held figures about 1 dB higher (see "Held
+(CW) bench"), so compare the ledger's held figures with each other, and the
+bench's with the bench's.
 Each level is read over its last 1 ns (135 periods) from the same terminal
 straps and nodes that the psweep post reads, plus each row's base node and
 each device's thermal node. Compression is taken against the staircase's
