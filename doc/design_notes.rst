@@ -1151,8 +1151,7 @@ load of benches/psweep.sp around pa, driven at 1.3 dBm available for 20 ns,
 then 2.1 dBm and 2.9 dBm for 7 ns each, with gear and a 0.3 ps largest step.
 That step is the one of the former held deck. Bench cw takes the
 staircase's 0.2 ps and reads the held figures about 1 dB higher (see "Held
-(CW) bench"), so compare the ledger's held figures with each other, and the
-bench's with the bench's.
+(CW) bench"), so compare the ledger's held figures only with each other.
 Each level is read over its last 1 ns (135 periods) from the same terminal
 straps and nodes that the psweep post reads, plus each row's base node and
 each device's thermal node. Compression is taken against the staircase's
