@@ -831,32 +831,31 @@ stability from sparam in both modes.
 crossing                  process   vdd    vdrv   temp   quiescent   tone       S21    least K,
                                     (V)    (V)    (C)    power (mW)  gain (dB)  (dB)   largest \|D\|
 ========================  ========  =====  =====  =====  ==========  =========  =====  =============
-slow_cold_high            ss        2.6    1.55   -20    100.2       16.5       16.9   8085, 0.998
-fast_hot_low              ff        2.4    1.45   85     147.5       19.0       18.2   3693, 0.998
-hbt_slow_passives_fast    ss, hbt   2.4    1.45   85     134.7       9.10       9.42   11650, 0.998
+slow_cold_high            ss        2.6    1.55   -20    102.0       16.6       17.0   8043, 0.998
+fast_hot_low              ff        2.4    1.45   85     148.5       19.0       18.2   3684, 0.998
+hbt_slow_passives_fast    ss, hbt   2.4    1.45   85     134.2       9.24       9.56   11600, 0.998
                           wcs,
                           res/cap
                           bcs
-hbt_fast_passives_slow    ff, hbt   2.6    1.55   -20    107.3       24.7       24.0   1512, 0.998
+hbt_fast_passives_slow    ff, hbt   2.6    1.55   -20    111.1       24.7       24.0   1510, 0.998
                           bcs,
                           res/cap
                           wcs
 ========================  ========  =====  =====  =====  ==========  =========  =====  =============
 
-Every block kept working at every crossing. The stack's quiescent current
-was 13.6 mA at slow_cold_high, under the 15 mA of project row
-startup_current, for the same reason as at slow_cold (the density falls with
-temperature by design). The slow HBTs with fast passives at 85 C give the
-least gain, 9.10 dB of tone gain and 9.42 dB of S21, only just over the
-specification's 9 dB: the slow_hot corner of the limits file is not the
-worst case for gain. It was 9.18 dB before D0 moved to class AB, and 7.93 dB
-right after (see "Gain under 9 dB at slow HBTs with fast passives"). This
-crossing is not a locked corner, so no row holds it, and the margin is
-listed in signoff/pending. The tone and S21 figures of that crossing come
-from the final circuits; the other figures of the table from the circuits
-before the D2 and D3 dropping resistors went to 8 and 5 ohm, which moves
-small-signal figures by about 0.1 dB. Quiescent power is only bounded at tt; the
-crossings with hot, low-resistance references draw up to 148 mW.
+Every block kept working at every crossing. The table comes from the final
+circuits, with the drivers fed through 15, 4, 2 and 1 ohm (one run of
+``make crossed``). The stack's quiescent current was 13.9 mA at
+slow_cold_high, under the 15 mA of project row startup_current, for the
+same reason as at slow_cold (the density falls with temperature by design).
+The slow HBTs with fast passives at 85 C give the least gain, 9.24 dB of
+tone gain and 9.56 dB of S21, only just over the specification's 9 dB: the
+slow_hot corner of the limits file is not the worst case for gain. It was
+9.10 dB with the former feeds, 9.18 dB before D0 moved to class AB, and
+7.93 dB right after (see "Gain under 9 dB at slow HBTs with fast passives").
+This crossing is not a locked corner, so no row holds it, and the margin is
+listed in signoff/pending. Quiescent power is only bounded at tt; the
+crossings with hot, low-resistance references draw up to 149 mW.
 
 Held (CW) bench
 ---------------
@@ -938,6 +937,14 @@ The held deck saves only the ports and supplies. The slow_hot decks print
 figure that is not finite. Like every SG13G2 transient, the held deck uses
 method=gear from benches/psweep.sp, because it can otherwise stop with
 "timestep too small".
+
+On the final circuit, with the drivers fed through 15, 4, 2 and 1 ohm
+(see "Held ledger of the final circuit"), the clean-clone CI run of
+f49b4e8 gave at slow_hot a held oP1dB of 14.03 dBm with a PAE of 6.41%
+from 354.1 mW (output stage 67.7 mA, drivers 126.4 mA, bias 3.42 mA),
+against the staircase's 13.37 dBm and 5.81% from 330.4 mW. The held 1 dB
+point lies at 4.09 dBm available, and the held levels run from 2.45 to
+5.45 dBm.
 
 Stack straps at the pa level
 ----------------------------

@@ -438,8 +438,11 @@ whose cover comes with the drawn core or the model say so.
      - A held bench joins CI at slow_hot, and the PAE margin is found on the
        schematic before the core is drawn, against targets on the held
        figures.
-     - Bench cw, rows cw_op1db and cw_pae_op1db at slow_hot; ``make cw-tt``
-       and ``make sweep-held``.
+     - Bench cw, rows cw_op1db and cw_pae_op1db at slow_hot (14.03 dBm and
+       6.41% in the CI run of f49b4e8); ``make cw-tt`` and ``make sweep-cw``.
+       Held at the staircase's 0.2 ps step, the amplifier reads higher than
+       the staircase, not lower: the review's held runs took 0.3 ps, which
+       alone reads about 1 dB low (design notes, "Held (CW) bench").
    * - R33
      - Row peak_current_per_emitter read the collector terminal current,
        which carries the displacement current of the device's own collector
@@ -483,7 +486,9 @@ whose cover comes with the drawn core or the model say so.
      - The cause is found from ngspice's step and iteration counts and
        mended in the bench or the circuit, never by a larger step or a
        shorter record.
-     - CI's printed time; design notes, "Overdrive bench run time".
+     - CI's printed time; design notes, "Overdrive bench run time". The
+       cause is found (the stages' hard saturation at the high-gain
+       corners makes ngspice reject steps), but not mended.
    * - R38
      - A model whose AM-AM law only compresses (Rapp's) cannot fit the
        class-AB D0, which gains 1.6 dB from small signal to oP1dB at

@@ -31,43 +31,47 @@ densities).
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet),
-simulated by `signoff run signoff/jelpa.toml` in the run that CI makes
-(`make test`), at each of the five corners of the limits file. Rows marked
-project are the project's own; stretch rows are printed and gate nothing.
-Open rows stand in signoff/pending with their reasons, and the verdict of the
-run follows them at the end of its output.
+simulated by `signoff run signoff/jelpa.toml` in the clean-clone CI run of
+commit f49b4e8 (`make test`), at each of the five corners of the limits
+file. The large-signal rows are staircase figures of bench psweep, except
+the two cw rows, which are held figures of bench cw at slow_hot. Rows
+marked project are the project's own; stretch rows are printed and gate
+nothing. Open rows stand in signoff/pending with their reasons, and the
+verdict of the run follows them at the end of its output.
 
 | row (unit) | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical (dB) | at least 9 | 19.5 |  |  |  |  | met |
-| function (dB) | at least 9 | 19.5 | 10.7 | 16 | 19.2 | 21.1 | met |
-| gain (dB) | at least 9 | 19.3 | 11.3 | 16.4 | 18.3 | 20.2 | met |
-| gain_mismatch (dB) | at least 9 | 17.1 (least of 10) |  |  |  |  | met |
-| stability_k | at least 1 | 5756 | 9929 | 8308 | 3383 | 2261 | met |
+| function_typical (dB) | at least 9 | 19.6 |  |  |  |  | met |
+| function (dB) | at least 9 | 19.6 | 10.9 | 16.1 | 19.2 | 21.2 | met |
+| gain (dB) | at least 9 | 19.4 | 11.5 | 16.5 | 18.4 | 20.3 | met |
+| gain_mismatch (dB) | at least 9 | 17.2 (least of 10) |  |  |  |  | met |
+| stability_k | at least 1 | 5761 | 9849 | 8275 | 3378 | 2263 | met |
 | stability_delta | at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
-| quiet (mV) | at most 1 | 0.0138 | 0.00826 | 0.0111 | 0.0173 | 0.0224 | met |
-| op1db (dBm) | at least 10 | 16.5 | 12.5 | 14.8 | 17.6 | 17.6 | met |
-| compression_gap (dB) | at most 1.5 | 0.576 | 1.06 | 1.13 | 0.218 | 0.17 | met |
-| pae_op1db (%) | at least 5 | 11.3 | 5.19 | 8.95 | 10.7 | 11.8 | met |
-| backoff_current | at most 0.85 | 0.388 | 0.529 | 0.446 | 0.374 | 0.321 | met |
-| swing_ratio | at least 0.8, at most 1.25 | 1.12 | 1.01 | 1.22 | 0.856 | 0.844 | met |
-| quiescent_power (mW) | at most 130 | 124.5 |  |  |  |  | met |
+| quiet (mV) | at most 1 | 0.0138 | 0.00827 | 0.0111 | 0.0174 | 0.0225 | met |
+| op1db (dBm) | at least 10 | 16.5 | 13.4 | 15.0 | 17.6 | 17.6 | met |
+| compression_gap (dB) | at most 1.5 | 0.619 | 0.903 | 1.10 | 0.243 | 0.135 | met |
+| pae_op1db (%) | at least 5 | 11.3 | 5.81 | 9.12 | 10.6 | 11.9 | met |
+| backoff_current | at most 0.85 | 0.364 | 0.505 | 0.421 | 0.343 | 0.339 | met |
+| swing_ratio | at least 0.8, at most 1.25 | 1.12 | 1.04 | 1.22 | 0.854 | 0.849 | met |
+| quiescent_power (mW) | at most 130 | 126.4 |  |  |  |  | met |
 | model_agreement (dB) | at most 0.5 |  |  |  |  |  | not built |
-| op1db_stretch (dBm) | stretch, at least 12 | 16.5 | 12.5 | 14.8 | 17.6 | 17.6 | printed |
-| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.576 | 1.06 | 1.13 | 0.218 | 0.17 | printed |
-| peak_current_per_emitter (mA) | project, at most 2.25 | 7.04 | 6.68 | 6.65 | 7 | 7.52 | open |
-| peak_vce (V) | project, at most 2 | 2.51 | 2.35 | 2.29 | 2.87 | 3.08 | open |
-| vce_imbalance (V) | project, at most 0.03 | 0.0415 | 0.0949 | 0.0722 | 0.0128 | 0.016 | open |
-| quiet_internal (mV) | project, at most 1 | 0.122 | 0.0788 | 0.105 | 0.149 | 0.143 | met |
-| startup_current (mA) | project, at least 15 | 15.9 | 18.4 | 13.2 | 19.2 | 13.7 | open |
-| startup_settled (mV) | project, at most 2 | 1.07 | 0.842 | 0.927 | 0.845 | 0.979 | met |
-| bias_drift (mV) | project, at most 20 | 12.2 | 13.8 | 11.8 | 6.06 | 2.27 | met |
-| bias_ring_ratio | project, at most 0.25 | 0.374 | 0.276 | 0.349 | 0.423 | 0.422 | open |
-| stability_k_leads_doubled | project, at least 1 | 1208 | 1829 | 1625 | 910.5 | 616.0 | met |
+| op1db_stretch (dBm) | stretch, at least 12 | 16.5 | 13.4 | 15.0 | 17.6 | 17.6 | printed |
+| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.619 | 0.903 | 1.10 | 0.243 | 0.135 | printed |
+| cw_op1db (dBm), held | project, at least 10 |  | 14.0 |  |  |  | met |
+| cw_pae_op1db (%), held | project, at least 5 |  | 6.41 |  |  |  | met |
+| peak_current_per_emitter (mA), transport | project, at most 2.25 | 5.16 | 5.76 | 6.40 | 6.69 | 4.94 | open |
+| peak_vce (V) | project, at most 2 | 2.67 | 2.40 | 2.53 | 2.93 | 3.02 | open |
+| vce_imbalance (V) | project, at most 0.03 | 0.0414 | 0.135 | 0.0807 | 0.0112 | 0.0146 | open |
+| quiet_internal (mV) | project, at most 1 | 0.126 | 0.0877 | 0.108 | 0.146 | 0.139 | met |
+| startup_current (mA) | project, at least 15 | 15.9 | 18.4 | 13.1 | 19.2 | 13.7 | open |
+| startup_settled (mV) | project, at most 2 | 1.05 | 0.835 | 0.930 | 0.841 | 0.957 | met |
+| bias_drift (mV) | project, at most 20 | 13.6 | 16.8 | 13.8 | 6.68 | 2.00 | met |
+| bias_ring_ratio | project, at most 0.25 | 0.364 | 0.270 | 0.339 | 0.419 | 0.404 | open |
+| stability_k_leads_doubled | project, at least 1 | 1198 | 1819 | 1615 | 900.4 | 611.2 | met |
 | stability_delta_leads_doubled | project, at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
-| alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.92 | 0.949 | 0.95 | printed |
+| alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.921 | 0.949 | 0.950 | printed |
 | alpha_simulated | stretch, at least 0.85 | 0.772 | 0.706 | 0.735 | 0.787 | 0.805 | printed |
-| alpha_simulated_op1db | stretch, at least 0.85 | 0.776 | 0.723 | 0.752 | 0.777 | 0.793 | printed |
+| alpha_simulated_op1db | stretch, at least 0.85 | 0.774 | 0.724 | 0.751 | 0.774 | 0.792 | printed |
 | inductor_q | project, at least 14.9, at most 15.1 | 15 |  |  |  |  | met |
 | inductor_rdc (mohm) | project, at most 10 | 8 |  |  |  |  | met |
 
@@ -80,38 +84,43 @@ run follows them at the end of its output.
 | fast_cold | ff, bcs | 2.6 V | 1.55 V | -20 C |
 
 The amplifier meets every large-signal row of the specification at every
-corner on the schematic: the 1 dB point lies 0.2 to 1.1 dB under
-saturation, at 12.5 dBm at slow_hot and 14.8 to 17.6 dBm at the other
-corners, with 5.2 to 11.8% PAE there. Its gain is thinnest at slow_hot
-(11.3 dB of S21, 10.7 dB of tone gain) and at the crossing of slow HBTs
-with fast passives, outside the locked corners (9.10 dB of tone gain). It
-is stable inside and out: every interstage node rings down after a kick
-with every lead at twice its estimate. doc/design_notes.rst gives the
-stage ledger, the interface tables
-and every failure met on the way. Five of the project's own rows stay open
-after three recorded attempts each, with their analysis in signoff/pending.
-The peak-current and peak-Vce rows are read through Psat at the terminals,
-where each emitter's own collector capacitance carries 2.3 mA per volt of
-swing at 135 GHz, and the clamped stack passes them at its knee whatever
-its load line (design review, R23). The stack's DC split at oP1dB (row
-vce_imbalance) is off by up to 95 mV at the slow corners, because the
-stack's current at oP1dB is five times its rest current. The stack's rest
-current falls to 13 mA at -20 C by design (row startup_current). The
-followers of vb_drv3 and vb_low ring after a small load step with a
-damping ratio near 0.3 (row bias_ring_ratio); every damping tried slowed
-the bias's start past its 20 ns power-up or took quiescent power over
-130 mW.
+corner on the schematic: the 1 dB point lies 0.1 to 1.1 dB under
+saturation, at 13.4 dBm at slow_hot and 15.0 to 17.6 dBm at the other
+corners, with 5.8 to 11.9% PAE there. Held at slow_hot (bench cw, the first
+level 20 ns, each next 5 ns), the 1 dB point is 14.0 dBm with 6.41% PAE,
+higher than the staircase's, because the clamped rows draw more DC as they
+settle. Its gain is thinnest at slow_hot (11.5 dB of S21, 10.9 dB of tone
+gain) and at the crossing of slow HBTs with fast passives, outside the
+locked corners (9.24 dB of tone gain). It is stable inside and out: every
+interstage node rings down after a kick with every lead at twice its
+estimate. doc/design_notes.rst gives the stage ledger, the held ledger at
+slow_hot, the interface tables and every failure met on the way.
+
+Five of the project's own rows stay open after three recorded attempts
+each, with their analysis in signoff/pending. The peak current, read from
+each device's transport current, which the card's ikf bounds, reaches 5 to
+6.7 mA per emitter through Psat, mostly in the class-AB D0, which passes
+the input current of a level 8 to 10 dB past its 1 dB point. The clamped
+stack swings past 2 V of Vce at its knee whatever its load line (design
+review, R23). The stack's DC split at oP1dB (row vce_imbalance) is off by
+up to 135 mV at slow_hot, because the stack's current at oP1dB is five
+times its rest current. The stack's rest current falls to 13 mA at -20 C by
+design (row startup_current). The followers of vb_drv3 and vb_low ring after
+a small load step with a damping ratio near 0.3 (row bias_ring_ratio).
+
+The transient benches take a largest step of 0.2 ps. Halving it raised the
+staircase's oP1dB by 0.26 dB and its PAE by 0.33 points at slow_hot, so the
+large-signal figures read a few tenths of a dB low; this stands in
+signoff/pending as transient_step.
 
 Two planted faults stand in tests/faults/. An interstage capacitor entered
-in pF instead of fF is caught by row gain. The mid-node inductor ten times
-too large moves the swing ratio out of its window at tt, slow_hot and
-fast_hot, but its faulted sweep at fast_cold does not settle within a level
-(its bias supply current moves 1.04%, the product's 0.96%), so `signoff run`
-does not count it as caught, and it stands in signoff/pending.
+in pF instead of fF, and the mid-node inductor entered ten times too large,
+are both caught by row gain of the short sparam bench (the second takes S21
+to 5.7 dB at slow_hot).
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
-The plot is the tt level table of the CI run of commit b0c129d (schematic),
+The plot is the tt level table of the CI run of commit f49b4e8 (schematic),
 drawn by measure.plot; `make plots` runs the main job and draws it again.
 
 ## How the power sweep is measured
