@@ -944,7 +944,8 @@ f49b4e8 gave at slow_hot a held oP1dB of 14.03 dBm with a PAE of 6.41%
 from 354.1 mW (output stage 67.7 mA, drivers 126.4 mA, bias 3.42 mA),
 against the staircase's 13.37 dBm and 5.81% from 330.4 mW. The held 1 dB
 point lies at 4.09 dBm available, and the held levels run from 2.45 to
-5.45 dBm.
+5.45 dBm. ``make cw-tt`` on the same commit gave 16.68 dBm with a PAE of
+11.46% from 400.6 mW at tt, against the staircase's 16.50 dBm and 11.25%.
 
 Stack straps at the pa level
 ----------------------------
