@@ -167,18 +167,18 @@ the levels do not bracket that point.
 
 ## CI time
 
-A clean-clone CI run (`.ci/run` in a fresh clone of commit 69dffc2 with the
-specification's files beside it, an empty HOME, 8 cores) took 2,056 s, of
-which 2,015 s were sign-off simulation and checks, planted faults included,
-and ended SIGNOFF OPEN. Its processes used 165 CPU-minutes, over the
-project's budget of 150, which a machine of two cores needs to finish within
-CI's 120 minutes. The overdrive bench (30 ns of drive at a 0.3 ps step)
+A clean-clone CI run (`.ci/run` in a fresh clone of commit 3a46d36 with the
+specification's files beside it, an empty HOME, 8 cores) took 2,254 s, of
+which 2,185 s were sign-off simulation and checks, planted faults included,
+and ended SIGNOFF OPEN. Its processes used 186 CPU-minutes (165 in the run of
+69dffc2), over the project's budget of 150, which a machine of two cores
+needs to finish within CI's 120 minutes. The overdrive bench (30 ns of drive at a 0.3 ps step)
 takes about 97 of them: 9.5 minutes at slow_hot and 17 to 29 at the other
 corners, where the drive saturates D1, D3 and the stack's lower device and
 ngspice rejects many steps (doc/design_notes.rst, "Overdrive bench run
 time"). The held bench takes about 20 minutes at slow_hot, the power sweep
 4 to 5.5 minutes a corner. The results table above comes from the run of
-f49b4e8, which differs from 69dffc2 in documents and in the CI script's
+f49b4e8, which differs from 3a46d36 in documents and in the CI script's
 report only. CI prints its wall time and its CPU total at the end. A run
 pinned to two cores has not been made.
 
