@@ -87,7 +87,8 @@ The amplifier meets every large-signal row of the specification at every
 corner on the schematic: the 1 dB point lies 0.1 to 1.1 dB under
 saturation, at 13.4 dBm at slow_hot and 15.0 to 17.6 dBm at the other
 corners, with 5.8 to 11.9% PAE there. Held at slow_hot (bench cw, the first
-level 20 ns, each next 5 ns), the 1 dB point is 14.0 dBm with 6.41% PAE,
+level 20 ns, each next 5 ns, schematic, CI run of f49b4e8), the 1 dB point
+is 14.0 dBm with 6.41% PAE,
 higher than the staircase's, because the clamped rows draw more DC as they
 settle. Its gain is thinnest at slow_hot (11.5 dB of S21, 10.9 dB of tone
 gain) and at the crossing of slow HBTs with fast passives, outside the
@@ -109,7 +110,9 @@ design (row startup_current). The followers of vb_drv3 and vb_low ring after
 a small load step with a damping ratio near 0.3 (row bias_ring_ratio).
 
 The transient benches take a largest step of 0.2 ps. Halving it raised the
-staircase's oP1dB by 0.26 dB and its PAE by 0.33 points at slow_hot, so the
+staircase's oP1dB by 0.26 dB and its PAE by 0.33 points at slow_hot
+(schematic, staircase, the psweep deck with only the step changed, on the
+circuit before the drivers' lower feeds), so the
 large-signal figures read a few tenths of a dB low; this stands in
 signoff/pending as transient_step.
 
