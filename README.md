@@ -18,6 +18,19 @@ inp/inn ── C, L ──── CB ─────── L-match ─ CB ──�
 bias: iref ── Widlar copy ── PMOS mirror ── reference HBT, follower and 100 uA sink per output; vb_high from a regulated divider of share 0.5
 ```
 
+| pin of pa | what it takes |
+|---|---|
+| inp, inn | the 100 ohm differential input |
+| outp, outn | the 100 ohm differential output (50 ohm from each side to ground in the benches) |
+| vcc_out | the output-stage supply, 2.4 to 2.6 V |
+| vcc_drv | the driver supply, 1.45 to 1.55 V |
+| vcc_bias | the bias supply, joined to vcc_out |
+| iref | 100 uA from a current source into the pin |
+| gnd | ground |
+
+Every stage's current scales with the current into iref. The bias must take
+the output-stage supply, because vb_high sits above the driver supply.
+
 Emitter counts are per side ("tied": the p and n bases meet on the axis
 through a 0.2 pH strap). D1 and D2 run class A at about 0.56 mA per emitter
 at tt, so that they carry the stack's drive up to Psat without drooping. D0
@@ -135,9 +148,11 @@ in the 100 ohm differential load. oP1dB is the output power where the gain
 has fallen 1 dB below the gain of the first level, interpolated between
 levels. Psat is the highest output power of the sweep, and the sweep fails
 unless its last level rises less than 0.1 dB per dB of drive, so Psat is
-never read on a curve that still rises. A level fails when its output power
-moves more than 0.05 dB, or a DC current more than 1%, between the two halves
-of its window. The thermal network of npn13G2 (about 5 ns) does not settle
+never read on a curve that still rises. The swing ratio is half the
+peak-to-peak Vce of the upper stack device at its terminals over that of the
+lower, over the level's window, at oP1dB, on the side farther from 1. A
+level fails when its output power moves more than 0.05 dB, or a DC current
+more than 1%, between the two halves of its window. The thermal network of npn13G2 (about 5 ns) does not settle
 within a level, so these are staircase figures. Every device row's power
 and DC current come from 10 mohm straps at its emitter and collector (the
 drivers' straps sit in their cells, the stack's in pa.sp on its ports,
