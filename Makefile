@@ -8,11 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/jelpa.sim
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
 CROSSED := slow_cold_high fast_hot_low hbt_slow_passives_fast hbt_fast_passives_slow
+JOBS ?= $(shell nproc)
 
 # The posts that signoff starts as python3 must find the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sweep test sweep-full cw-tt sweep-cw stability-sweep crossed mag plots clean
+.PHONY: setup sweep test sweep-full cw-tt sweep-cw swing swing-held stability-sweep crossed mag plots clean
 
 # Python packages of the measurement code, in the project's virtual environment
 setup: build/setup.stamp
@@ -67,6 +68,24 @@ cw-tt: setup
 sweep-cw: setup
 	-$(SIGNOFF) sim sweeps/sweeps.toml cw_full --corner slow_hot
 	$(PYTHON) -m measure.table build/signoff/sweeps.sim.cw_full/spec/cw_full/slow_hot/held/levels.csv
+
+# Stack swing split at each process corner crossed with both ends of the
+# output-stage supply, the driver supply and temperature: 24 staircases, each
+# process corner in its own folder, so that all are kept
+swing: setup
+	@status=0; \
+	for corner in slow typical fast; do \
+	  echo "== psweep at $$corner"; \
+	  $(SIGNOFF) sim sweeps/swing.toml psweep --corner $$corner --at temp=-20,85 --at vdd=2.4,2.6 \
+	    --at vdrv=1.45,1.55 -j $(JOBS) --out build/signoff/swing-$$corner || status=1; \
+	done; \
+	exit $$status
+
+# The held bench at the slow process and -20 C, at both ends of the
+# output-stage supply
+swing-held: setup
+	$(SIGNOFF) sim sweeps/swing.toml cw --corner slow --at temp=-20 --at vdd=2.4,2.6 --at vdrv=1.45 -j 2 \
+	  --out build/signoff/swing-held
 
 # sparam with the lead inductances at zero, the estimate and twice it
 # A missed K row still prints its figures; a run that printed no k_min failed.

@@ -46,7 +46,9 @@ rloadn outn 0 50
 
 xpa inp inn outp outn vcc_out vcc_drv vcc_bias iref 0 pa
 
-.option method=gear maxord=2
+* Integrate with trap at a 0.1 ps largest step, which halving moves the
+* swing ratio by under 0.005 at slow_cold
+.option method=trap
 .control
 
 * Save what the post reads: ports, supplies, and each device row's nodes,
@@ -70,7 +72,7 @@ save v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdriv
 + @q.xpa.xstack.xlown.qnpn13g2[ic] v(xpa.upep) v(xpa.upen) v(xpa.upcp) v(xpa.upcn)
 + @r.xpa.rstackupperemitterp[i] @r.xpa.rstackuppercollectorp[i] @r.xpa.rstackupperemittern[i]
 + @r.xpa.rstackuppercollectorn[i] @q.xpa.xstack.xupp.qnpn13g2[ic] @q.xpa.xstack.xupn.qnpn13g2[ic]
-tran 0.1p 10.1n 0 0.2p
+tran 0.1p 10.1n 0 0.1p
 set wr_singlescale
 set wr_vecnames
 wrdata psweep.txt v(sourcep) v(sourcen) v(inp) v(inn) v(outp) v(outn) v(iref) i(vout) i(vdrive)

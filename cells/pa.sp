@@ -8,6 +8,11 @@
 .param lead={max(leadscale*10p, 0.01p)}
 .param return={max(leadscale*3p, 0.01p)}
 
+* Each C_b plate reaches the stack ground through its own strap of about
+* 12 um (6 pH), because the swing split follows C_b / (1 - w^2 L C_b), and a
+* longer lead magnifies the cap corner of C_b in the split.
+.param leadcb={max(leadscale*6p, 0.01p)}
+
 * bias
 xbias iref vcc_bias gnd vb0 vb1 vb2 vb3 vblow vbhigh bias
 
@@ -82,8 +87,8 @@ xlead3p leg3 ground3 inductor l={lead}
 xlead3n leg3 ground3 inductor l={lead}
 xlead4p plate4p ground4 inductor l={lead}
 xlead4n plate4n ground4 inductor l={lead}
-xleadcbp platecbp ground4 inductor l={lead}
-xleadcbn platecbn ground4 inductor l={lead}
+xleadcbp platecbp ground4 inductor l={leadcb}
+xleadcbn platecbn ground4 inductor l={leadcb}
 
 * stage ground returns
 xreturn0 ground0 gnd inductor l={return}

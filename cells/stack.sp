@@ -1,6 +1,6 @@
 * Stacked common-base output stage
 .subckt stack ep en cp cn ump umn ucp ucn vb_low vb_high gnd lgplatep lgplaten cbplatep cbplaten
-+ clow=1p rlowdamp=10 rlow=30 cb=44f rhigh=700
++ clow=1p rlowdamp=10 rlow=30 cb=43f rhigh=700
 
 * The terminal straps that the posts read sit in pa.sp on these ports, because
 * a drawn cell holds no ideal element. The lower collectors and the upper
@@ -31,10 +31,13 @@ xupp ucp bup ump gnd npn13G2 nx=10 m=3
 xupn ucn bun umn gnd npn13G2 nx=10 m=3
 
 * upper base capacitors C_b
-* C_b with its 10 pH plate lead sets R_L^I at the upper emitters and so the
-* swing split. The swing ratio moves about 0.05 per fF, so the 10% cap corner
-* of cap_cmim sets most of its spread over the corners. The two bases stay
-* apart, because a shared node would be a differential ground and void C_b.
+* C_b with its 6 pH plate strap in pa.sp sets R_L^I at the upper emitters and
+* so the swing split. The 10% cap corner of cap_cmim sets most of the split's
+* spread over the corners, and the strap magnifies that corner by
+* 1 / (1 - w^2 L C_b): 1.23 here, 1.46 with the 10 pH lead of the other
+* plates, which left the ratio at 0.79 to 1.29 over the supply and
+* temperature ranges. The two bases stay apart, because a shared node would
+* be a differential ground and void C_b.
 xcbp bup cbplatep cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 xcbn bun cbplaten cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 

@@ -68,26 +68,26 @@ at tt and slow_hot on the final circuits.
 corner     interface   next emitter (ohm),    load line seen (ohm),
                        small signal / oP1dB   small signal / oP1dB
 =========  ==========  =====================  =====================
-tt         pads, D0    47.7 / 36.7            50 source
-tt         D0, D1      8.76 / 10.2            424 / 390
-tt         D1, D2      4.37 / 5.03            193 / 171
-tt         D2, D3      4.89 / 4.50            51.8 / 50.8
-tt         D3, stack   5.52 / 4.93            28.4 / 25.1
-tt         stack, up   30.6 / 28.1            31.5 / 29.4
-tt         up, pads    50 load                81.6 / 81.7
-slow_hot   pads, D0    60.1 / 46.5            50 source
-slow_hot   D0, D1      14.3 / 16.1            368 / 334
-slow_hot   D1, D2      5.92 / 6.76            176 / 156
-slow_hot   D2, D3      5.57 / 5.35            48.3 / 46.3
-slow_hot   D3, stack   6.49 / 6.11            28.1 / 25.5
-slow_hot   stack, up   23.9 / 23.0            28.9 / 26.9
-slow_hot   up, pads    50 load                75.9 / 75.8
+tt         pads, D0    47.2 / 36.0            50 source
+tt         D0, D1      8.33 / 9.81            427 / 391
+tt         D1, D2      4.27 / 4.89            194 / 171
+tt         D2, D3      4.84 / 4.45            52.0 / 51.0
+tt         D3, stack   5.37 / 4.95            29.0 / 25.1
+tt         stack, up   37.8 / 36.1            34.4 / 32.7
+tt         up, pads    50 load                82.3 / 82.3
+slow_hot   pads, D0    59.5 / 45.5            50 source
+slow_hot   D0, D1      13.6 / 15.2            377 / 344
+slow_hot   D1, D2      5.76 / 6.63            177 / 155
+slow_hot   D2, D3      5.59 / 5.27            48.2 / 46.2
+slow_hot   D3, stack   6.51 / 6.12            29.0 / 25.8
+slow_hot   stack, up   30.9 / 29.9            32.5 / 30.4
+slow_hot   up, pads    50 load                76.5 / 76.5
 =========  ==========  =====================  =====================
 
 D0's load line stays high on purpose: D0 is the class-AB stage, and its gain
-is the amplifier's margin at slow_hot. D1 sees 156 to 193 ohm against the
+is the amplifier's margin at slow_hot. D1 sees 155 to 194 ohm against the
 110 ohm of the plan; D2 is the row that compresses most at oP1dB at tt
-(-1.23 dB against small signal) and D1 at slow_hot (-1.35 dB); a
+(-1.25 dB against small signal) and at slow_hot (-1.37 dB); a
 retune of D1's interstage toward 110 ohm (series inductor 28 or 32 pH with
 14 or 19 fF of shunt capacitance), tried with D0 at 5 bias units, widened
 the gap by 0.3 to 0.5 dB at tt and slow_hot and was not kept.
@@ -108,7 +108,8 @@ D0, D1 and D2 tie their p and n bases on the axis through 0.2 pH a side
 the plates. D3 keeps per-side 8 pF decaps whose plates meet on one node and
 reach the two leads through a 10 ohm rsil. The stack ties its lower bases on
 one node (two 1 pF decaps through 10 ohm each to the plates) and keeps the
-upper bases apart, each with its own C_b of 44 fF.
+upper bases apart, each with its own C_b of 43 fF on a 6 pH strap to the
+stack ground.
 
 The terminal K stays high even when a base network is taken far past its
 estimate, so each tolerance below is the lead or strap at which a kick at
@@ -126,7 +127,7 @@ D3 strap between its plates                 under 1 pH         32 pH
 D3 common-leg leads                         10 pH              1 nH
 stack lower-base tie, per side              under 0.5 pH       5 pH (rings at 6)
 stack lower decap leads (common mode)       10 pH              1 nH
-C_b leads                                   10 pH              320 pH
+C_b plate straps (tried with 44 fF)         6 pH               320 pH
 ==========================================  =================  ======================
 
 Every tolerance covers twice its estimate. Inside the whole amplifier the
@@ -831,27 +832,27 @@ stability from sparam in both modes.
 crossing                  process   vdd    vdrv   temp   quiescent   tone       S21    least K,
                                     (V)    (V)    (C)    power (mW)  gain (dB)  (dB)   largest \|D\|
 ========================  ========  =====  =====  =====  ==========  =========  =====  =============
-slow_cold_high            ss        2.6    1.55   -20    102.0       16.6       17.0   8043, 0.998
-fast_hot_low              ff        2.4    1.45   85     148.5       19.0       18.2   3684, 0.998
-hbt_slow_passives_fast    ss, hbt   2.4    1.45   85     134.2       9.24       9.56   11600, 0.998
+slow_cold_high            ss        2.6    1.55   -20    102.0       16.8       17.1   8687, 0.998
+fast_hot_low              ff        2.4    1.45   85     148.5       18.5       17.6   3796, 0.998
+hbt_slow_passives_fast    ss, hbt   2.4    1.45   85     134.2       9.19       9.44   11460, 0.998
                           wcs,
                           res/cap
                           bcs
-hbt_fast_passives_slow    ff, hbt   2.6    1.55   -20    111.1       24.7       24.0   1510, 0.998
+hbt_fast_passives_slow    ff, hbt   2.6    1.55   -20    111.1       24.4       23.6   1589, 0.998
                           bcs,
                           res/cap
                           wcs
 ========================  ========  =====  =====  =====  ==========  =========  =====  =============
 
 Every block kept working at every crossing. The table comes from the final
-circuits, with the drivers fed through 15, 4, 2 and 1 ohm (one run of
-``make crossed``). The stack's quiescent current was 13.9 mA at
+circuits, with C_b of 43 fF on its 6 pH strap (one run of ``make
+crossed``). The stack's quiescent current was 13.9 mA at
 slow_cold_high, under the 15 mA of project row startup_current, for the
 same reason as at slow_cold (the density falls with temperature by design).
-The slow HBTs with fast passives at 85 C give the least gain, 9.24 dB of
-tone gain and 9.56 dB of S21, only just over the specification's 9 dB: the
+The slow HBTs with fast passives at 85 C give the least gain, 9.19 dB of
+tone gain and 9.44 dB of S21, only just over the specification's 9 dB: the
 slow_hot corner of the limits file is not the worst case for gain. It was
-9.10 dB with the former feeds, 9.18 dB before D0 moved to class AB, and
+9.24 dB with C_b of 44 fF on its 10 pH lead, 9.10 dB with the former feeds, 9.18 dB before D0 moved to class AB, and
 7.93 dB right after (see "Gain under 9 dB at slow HBTs with fast passives").
 This crossing is not a locked corner, so no row holds it, and the margin is
 listed in signoff/pending. Quiescent power is only bounded at tt; the
@@ -908,8 +909,9 @@ available, 0.62 dB over small signal, before it compresses. Its levels lie
 0.75 dB apart around it.
 
 The figures of both runs depend on the largest time step of the transient,
-which the held deck takes from benches/psweep.sp (0.2 ps, about 37 steps a
-period). The first 10 ns of the slow_hot held deck (1.77 dBm available)
+which the held deck takes from benches/psweep.sp (0.2 ps on gear, about 37
+steps a period, for the runs of this section; trap at 0.1 ps since "Gear
+staircase unsettled at fast_cold with a shorter C_b strap"). The first 10 ns of the slow_hot held deck (1.77 dBm available)
 gave 11.52, 12.46 and 12.84 dBm of output with a largest step of 0.3, 0.2
 and 0.1 ps. The staircase with 0.1 ps gave a small-signal gain of 11.23 dB,
 an oP1dB of 12.74 dBm and a PAE there of 5.52% at slow_hot (10.74 dB,
@@ -932,11 +934,13 @@ run                                                        CPU (min)
 The staircase takes 3 to 4 minutes of each run, and the held deck the rest.
 Each range is two runs of the same bench on a shared machine under
 different loads; they printed the same figures.
-The held deck saves only the ports and supplies. The slow_hot decks print
+The held deck saves the ports, the supplies and the stack's nodes. The slow_hot decks print
 "The temperature limiting function received NaN" once; the bench prints no
-figure that is not finite. Like every SG13G2 transient, the held deck uses
-method=gear from benches/psweep.sp, because it can otherwise stop with
-"timestep too small".
+figure that is not finite. The held deck takes its integration method from
+benches/psweep.sp. Gear was chosen first because SG13G2 transients can stop
+with "timestep too small"; trap at 0.1 ps ran the staircase at every locked
+corner and at the 24 crossings of ``make swing``, and the held deck at four
+points, without a stop.
 
 On the final circuit, with the drivers fed through 15, 4, 2 and 1 ohm
 (see "Held ledger of the final circuit"), the clean-clone CI run of
@@ -1418,13 +1422,16 @@ The networks lose what they lost before in dB (mid0 2.22, mid1 1.84, mid2
 drivers' headroom: the held 1 dB point lies 1.15 dB higher for 12% more
 DC.
 
-Figures of the final circuit
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures after the drivers' feed change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drivers are fed through 15, 4, 2 and 1 ohm, D3 is based through 34 ohm
 and the bias supply decap is damped with 3 ohm. The table gives the locked
 rows of the benches that these changes can move, from ``signoff sim
-signoff/jelpa.toml BENCH --corner CORNER`` on that circuit (schematic).
+signoff/jelpa.toml BENCH --corner CORNER`` on that circuit (schematic, C_b
+of 44 fF on its 10 pH lead, the staircase on gear at 0.2 ps). The figures of
+the final circuit are under "Swing split over the supply and temperature
+ranges".
 
 =========================  ======  ========  =========  ========  =========  ===============
 row                        tt      slow_hot  slow_cold  fast_hot  fast_cold  limit
@@ -1464,3 +1471,219 @@ signoff/pending:
 - bias_drift: 17.1 mV at slow_hot with D0 fed through 10 ohm (limit 20 mV,
   about 14 mV before), because the drivers drive the stack harder at
   +10 dBm and the upper base current lifts vb_high.
+
+Swing split over the supply and temperature ranges
+--------------------------------------------------
+
+The locked corners move process, supply and temperature together, so the
+swing split is also read at every crossing of the output-stage supply (2.4
+and 2.6 V), the driver supply (1.45 and 1.55 V) and the temperature range
+(-20 and 85 C) with the slow, typical and fast process (``make swing``,
+configuration sweeps/swing.toml, 24 staircases), and held at the slow
+process and -20 C at both ends of the output-stage supply (``make
+swing-held``). The held bench reads the ratio from the stack's nodes at its
+held 1 dB point.
+
+=======  ========  ===========  ===========  ===========  ===========  ========  =======  ==============
+process  temp (C)  vcc_out (V)  vcc_drv (V)  swing ratio  oP1dB (dBm)  gap (dB)  PAE (%)  imbalance (mV)
+=======  ========  ===========  ===========  ===========  ===========  ========  =======  ==============
+slow     -20       2.4          1.45         1.057        14.59        1.30      9.02     70
+slow     -20       2.4          1.55         1.060        14.62        1.31      8.81     71
+slow     -20       2.6          1.45         1.057        15.16        1.42      9.48     63
+slow     -20       2.6          1.55         1.057        15.22        1.47      9.28     64
+slow     85        2.4          1.45         0.951        13.45        0.86      6.14     140
+slow     85        2.4          1.55         0.964        13.70        0.87      6.10     155
+slow     85        2.6          1.45         0.963        13.98        0.96      6.58     130
+slow     85        2.6          1.55         0.985        14.33        0.90      6.64     149
+typical  -20       2.4          1.45         1.015        15.87        0.61      11.21    18
+typical  -20       2.4          1.55         1.015        15.88        0.60      10.89    16
+typical  -20       2.6          1.45         1.009        16.64        0.57      11.71    13
+typical  -20       2.6          1.55         1.010        16.63        0.56      11.38    15
+typical  85        2.4          1.45         1.000        15.57        0.54      9.15     63
+typical  85        2.4          1.55         1.001        15.59        0.59      8.83     68
+typical  85        2.6          1.45         0.998        16.36        0.46      9.86     45
+typical  85        2.6          1.55         0.997        16.41        0.50      9.56     46
+fast     -20       2.4          1.45         0.855        16.43        0.10      9.67     15
+fast     -20       2.4          1.55         unsettled
+fast     -20       2.6          1.45         0.840        17.13        0.11      9.90     28
+fast     -20       2.6          1.55         0.843        17.14        0.10      9.61     26
+fast     85        2.4          1.45         0.865        16.50        0.16      9.02     11
+fast     85        2.4          1.55         0.865        16.49        0.17      8.73     5
+fast     85        2.6          1.45         0.851        17.28        0.10      9.48     9
+fast     85        2.6          1.55         0.847        17.28        0.11      9.22     24
+=======  ========  ===========  ===========  ===========  ===========  ========  =======  ==============
+
+At 23 of the 24 crossings the ratio lies within 0.840 and 1.060. At the
+fast process, -20 C, 2.4 V and 1.55 V the staircase fails its settling
+test at level 16, past Psat (D3's DC current moves 1.01% between the halves
+of the window), so the sweep gives no figure there; read from the same
+record with the settling test left out, its ratio is 0.858 and its oP1dB
+16.40 dBm (a diagnostic reading, not a sweep figure). The circuit before
+the C_b strap failed the same test at three of the four fast -20 C
+crossings on the same deck (the bias supply current moved 1.00 to 1.01% at
+levels 13 to 18), and settled only at fast_cold. The gap reaches 1.47 dB
+at the slow process, -20 C, 2.6 V and 1.55 V.
+
+The held bench (``make swing-held``) reads the ratio at the held 1 dB point
+at the slow process and -20 C with 1.45 V on the drivers:
+
+=============  =========  ==========  =========  ==========  ===========
+vcc_out (V)    held       staircase   held       held PAE    circuit
+               ratio      ratio       oP1dB      (%)
+                                      (dBm)
+=============  =========  ==========  =========  ==========  ===========
+2.4            1.098      1.057       15.26      9.82        final
+2.6            1.101      1.057       15.98      10.48       final
+2.4            1.227      1.244       15.59      10.12       before
+2.6            1.251      1.266       16.30      10.82       before
+=============  =========  ==========  =========  ==========  ===========
+
+"Before" is the circuit with C_b of 44 fF on its 10 pH lead, on the same
+decks. Held, the final circuit's ratio rises from 1.01 at the first level
+to 1.10 at the 1 dB point. Bench cw at slow_hot reads a held oP1dB of
+14.08 dBm with a PAE of 6.66% and a held ratio of 0.945.
+
+Figures of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C_b is 43 fF on its 6 pH strap and the staircase runs on trap at a 0.1 ps
+largest step. The table gives the locked rows of the benches that the strap
+can move, from ``signoff sim signoff/jelpa.toml BENCH --corner CORNER`` on
+that circuit (schematic). The staircase rows in brackets are the circuit
+before the strap (C_b of 44 fF on its 10 pH lead) on the same deck.
+
+=====================  ===============  ===============  ===============  ===============  ===============  ===========
+row                    tt               slow_hot         slow_cold        fast_hot         fast_cold        limit
+=====================  ===============  ===============  ===============  ===============  ===============  ===========
+S21 (dB)               19.11            11.59            16.59            17.78            19.64            at least 9
+least K                5977             11640            8922             3483             2371             over 1
+largest \|Delta\|      0.998            0.998            0.998            0.998            0.998            under 1
+tone gain (dB)         19.46            11.08            16.23            18.69            20.59            at least 9
+oP1dB (dBm)            16.21 (16.56)    13.45 (13.63)    14.59 (14.89)    17.28 (17.62)    17.14 (17.57)    at least 10
+gap (dB)               0.54 (0.56)      0.86 (0.91)      1.30 (1.26)      0.11 (0.18)      0.10 (0.15)      at most 1.5
+PAE at oP1dB (%)       10.59 (11.41)    6.14 (6.26)      9.02 (9.27)      9.22 (10.30)     9.61 (11.22)     at least 5
+back-off current       0.358 (0.363)    0.492 (0.498)    0.404 (0.410)    0.343 (0.348)    0.330 (0.353)    at most 0.85
+swing ratio            1.013 (1.088)    0.951 (1.073)    1.057 (1.244)    0.847 (0.820)    0.843 (0.793)    0.8 to 1.25
+vce_imbalance (mV)     25 (22)          140 (141)        70 (72)          24 (13)          26 (28)          at most 30
+=====================  ===============  ===============  ===============  ===============  ===============  ===========
+
+The strap costs 0.18 to 0.43 dB of oP1dB and 0.1 to 1.6 points of PAE at
+oP1dB, most at the fast corners. Its smaller effective C_b (about 53 fF
+against 64 fF) raises R_L^I from 32 to 38 ohm at tt, so the lower device
+takes a larger share of the swing. With every lead doubled the least
+K is 653 at fast_cold, quiet_internal rings at most 0.146 mV (fast_hot), and
+alpha_simulated reads 0.74 to 0.80.
+
+Swing ratio over 1.25 at the slow process and -20 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The staircase integrated with trap at a 0.1 ps largest step read
+   a swing ratio of 1.266 at the slow process, -20 C, 2.6 V and 1.45 V, and
+   0.793 at fast_cold (0.5 ohm supply feeds). With every supply fed through
+   0.1 ohm the slow process at -20 C read 1.260 to 1.289 at all four supply
+   ends. The held bench read 1.251 at the slow process,
+   -20 C, 2.6 V and 1.45 V. The gear staircase at 0.2 ps had read 1.222 at
+   slow_cold and 0.848 at fast_cold.
+:Cause: C_b and its 10 pH lead resonate near 240 GHz, so the lead magnifies
+   C_b's 10% cap corner in the effective base capacitance by
+   1 / (1 - w^2 L C_b), 1.46 at 135 GHz. The split follows C_b: with the
+   output-stage and driver supplies fed through 0.1 ohm, 10% more C_b alone
+   took the ratio at typical from 1.099 to 1.248, and at the slow process,
+   -20 C, 2.6 V and 1.45 V, C_b of 40 fF (the wcs corner taken back out)
+   read 1.11 against 1.289. The cap corner is therefore nearly all of the
+   spread, 0.79 to 1.29 against a window of 0.8 to 1.25. At the slow
+   process and -20 C the lower device then reaches its knee before oP1dB
+   and its swing stops growing.
+:Fix: Each C_b plate reaches the stack ground through its own strap of
+   about 12 um (6 pH, magnification 1.23), and C_b is 43 fF. The staircase
+   reads 0.843 (fast_cold) to 1.057 (slow_cold) at the locked corners, and
+   0.840 to 1.060 at the 23 crossings whose sweep settles. The psweep deck,
+   and the held deck made from it, integrate with trap at a 0.1 ps largest
+   step (see "Gear staircase unsettled at fast_cold with a shorter C_b
+   strap").
+:Run: the staircase deck with trap at 0.1 ps at the slow process and -20 C
+   at the four supply ends and at fast_cold, with ``cb=40f`` and
+   ``cb=48.4f`` on copies; the held bench at the slow process, -20 C, 2.6 V
+   and 1.45 V; ``make swing`` and ``make swing-held`` on the final circuit.
+
+Feedback capacitor from each upper collector to its base
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The spread of the split over the cap corner (above).
+:Cause: C_b, a cap_cmim, weighs the upper base against the device's own
+   junction capacitances, which do not follow the MIM corner.
+:Fix: None kept. A cap_cmim C_f from each upper collector to its base, in
+   parallel with C_mu, was meant to make the split a ratio of two MIMs. With
+   C_f of 30 fF and C_b of 60 fF (output-stage and driver supplies through
+   0.1 ohm), both scaled by 1.1 moved the ratio at typical by only 0.016 (1.010 to 1.026), but the output was detuned: gain
+   17.53 dB and PAE at oP1dB 8.7% against 19.45 dB and 11.5%. With the
+   output choke retuned for the added capacitance (19 pH instead of 26 pH)
+   the gain came back to 18.62 dB, and the sensitivity with it: 1.193 to
+   1.374. C_f of 15 fF with C_b of 52 fF and a 21.5 pH choke moved from
+   1.109 to 1.277.
+:Run: the staircase with trap at 0.1 ps at typical on copies with xcfp and
+   xcfn added to cells/stack.sp, each pair of caps at its value and at 1.1
+   times it.
+
+C_b strap of 2 to 4 pH
+~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With each C_b plate on a 2 to 3 pH strap the split met its
+   window with room (0.881 at fast_cold to 1.071 at slow_cold with 3 pH and
+   50 fF, 0.904 to 1.141 at the fast and slow process at -20 C with 2 pH and
+   56 fF), but row vce_imbalance read 84 mV at fast_cold and 61 mV at
+   fast_hot, where the circuit before held 28 mV at fast_cold on the same
+   deck.
+:Cause: The middle node sits higher at oP1dB. At fast_cold with 2 pH and
+   56 fF the lower device kept 1.304 V of DC Vce at the level past the 1 dB
+   point against 1.280 V before, and the upper 1.224 V against 1.251 V. The
+   fast corners' 1 dB point lies within 0.1 dB of Psat, where the split
+   moves fastest with the drive.
+:Fix: None kept. A 6 pH strap with C_b of 43 fF keeps the fast corners'
+   swing ratio near 0.85 and the imbalance there at 24 to 26 mV.
+:Run: the staircase with trap at 0.1 ps at every locked corner with 3 pH
+   and 50 fF, and at fast_cold and at the slow process, -20 C, 2.6 V and
+   1.45 V with 2 pH (56 and 58.9 fF) and 6 pH (43 and 46 fF).
+
+Gear staircase unsettled at fast_cold with a shorter C_b strap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With any C_b strap of 2 to 6 pH, the gear staircase at 0.2 ps
+   failed its settling test at fast_cold at level 13, the level past the
+   1 dB point: the bias supply current moved 1.01 to 1.23% between the
+   halves of the window, and in some runs the stack's current 1.00 to
+   1.06%. The circuit before passed at 0.97%.
+:Cause: The supply current rings with the 0.5 nH bench feed after every
+   level's edge, and the stack's current still creeps up through the level
+   as its clamp lifts it. Both sit at the 1% edge at fast_cold, and gear at
+   0.2 ps is not converged in the step (signoff/pending, transient_step).
+   The same circuits settle on trap at 0.1 ps. A larger or smaller bias
+   supply decap (20 or 30 pF behind 2 or 3 ohm, 5 pF behind 5 ohm) rang
+   more, 1.7 to 4.9%, and 4 to 12 ohm of damping on the 10 pF left 1.04 to
+   1.10%.
+:Fix: benches/psweep.sp integrates with trap at a 0.1 ps largest step, as
+   the swing split needs, and the held bench takes the same from it. At
+   slow_cold, halving the step to 0.05 ps left the ratio at 1.057 and
+   moved the gap by 0.012 dB.
+:Run: ``signoff sim signoff/jelpa.toml psweep --corner fast_cold`` on copies
+   with each strap, C_b and bias supply decap above; the same deck with a
+   0.05 ps step at slow_cold.
+
+Stiff supplies and the settling test at fast -20 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With every supply fed through 0.1 ohm instead of 0.5 ohm, the
+   staircase on trap at 0.1 ps failed its settling test at the fast process
+   and -20 C at all four supply ends (bias supply 1.01 to 1.30%, D3 1.04 to
+   1.08% at levels 16 to 18), on the circuit before the C_b strap. With the
+   bias feed back at 0.5 ohm it still failed (1.01 to 1.13%).
+:Cause: The supply feeds damp the ringing of the bias supply after each
+   level's edge (see "Bias supply ringing within a level").
+:Fix: None. The decks keep 0.5 ohm feeds. At the slow process, where the
+   ratio is highest, the stiff supplies settle and read the final circuit's
+   ratio 0.016 higher: 1.073 and 1.072 at -20 C and 2.6 V with 1.45 and
+   1.55 V on the drivers (1.057 through 0.5 ohm), with gaps of 1.41 and
+   1.44 dB.
+:Run: the staircase deck on trap at 0.1 ps with 0.1 ohm feeds at the slow
+   and fast process and -20 C at the four supply ends (circuit before the
+   strap), and at the slow process, -20 C and 2.6 V (final circuit).

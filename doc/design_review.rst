@@ -552,3 +552,9 @@ whose cover comes with the drawn core or the model say so.
        dissipated power, fitted from the held bench.
      - With the model: rows against the staircase at every corner and
        against the held bench at slow_hot.
+   * - R45
+     - The swing ratio spans 0.79 to 1.29 across supplies and temperatures,
+       as C_b's 10 pH lead magnifies its cap corner 1.46 times.
+     - serious
+     - C_b of 43 fF on a 6 pH strap, staircase on trap at 0.1 ps.
+     - make swing, make swing-held.

@@ -11,8 +11,8 @@ import numpy as np
 
 from measure import MeasureError
 from measure.netlist import read_run_netlist, stages
-from measure.post_psweep import (FREQUENCY, HOLD, LEVELS, START, analyse, column_names, supply_volts_from_environment,
-                                 sweep_figures)
+from measure.post_psweep import (FREQUENCY, HOLD, LEVELS, START, analyse, column_names, stack_nodes, stack_rows,
+                                 supply_volts_from_environment, sweep_figures, swing, swing_ratio)
 from measure.records import print_figure, read_table, run_folder, run_post
 from measure.tones import at_point, compression, crossing, dbm, level_windows, phasor
 
@@ -52,7 +52,7 @@ def inline_includes(text, root):
         if match:
             path = os.path.join(root, match[1])
             if not os.path.isfile(path):
-                raise MeasureError(f"{STAIRCASE_DECK} includes {match[1]}, which is missing")
+                raise MeasureError(f"the staircase deck includes {match[1]}, which is missing")
             with open(path) as handle:
                 lines += handle.read().splitlines()
         else:
@@ -70,7 +70,7 @@ def record_name(text):
     """Return the file that the deck's wrdata writes."""
     match = re.search(r"(?m)^\s*wrdata\s+(\S+)", text)
     if not match:
-        raise MeasureError(f"{STAIRCASE_DECK} writes no wrdata record")
+        raise MeasureError("the staircase deck writes no wrdata record")
     return match[1]
 
 
@@ -100,10 +100,13 @@ def envelope(available_dbm, first=FIRST_HOLD, following=NEXT_HOLD):
     return points
 
 
-def held_deck(text, available_dbm, first=FIRST_HOLD, following=NEXT_HOLD):
-    """Turn the staircase deck into a held one: new envelope, tran stop, saves and record."""
+def held_deck(text, available_dbm, first=FIRST_HOLD, following=NEXT_HOLD, nodes=()):
+    """Turn the staircase deck into a held one: new envelope, tran stop, saves and record.
+
+    nodes are saved beside the ports and supplies (the stack's, for its swing).
+    """
     stop = held_stops(len(available_dbm), first, following)[-1]
-    vectors = " ".join(column_names([]))
+    vectors = " ".join(column_names([]) + list(nodes))
     pairs = [f"{time * 1e12:.6g}p {value:.6g}" for time, value in envelope(available_dbm, first, following)]
     found = {"envelope": 0, "tran": 0, "save": 0, "wrdata": 0}
     lines = []
@@ -127,7 +130,7 @@ def held_deck(text, available_dbm, first=FIRST_HOLD, following=NEXT_HOLD):
         elif head == "save":
             while lines and lines[-1].startswith("*"):
                 lines.pop()
-            lines.append("* Save the ports and supplies")
+            lines.append("* Save the ports, supplies and stack nodes" if nodes else "* Save the ports and supplies")
             lines.append(f"save {vectors}")
             found["save"] += 1
         elif head == "wrdata":
@@ -136,7 +139,7 @@ def held_deck(text, available_dbm, first=FIRST_HOLD, following=NEXT_HOLD):
         else:
             lines += statement
     if any(count != 1 for count in found.values()):
-        raise MeasureError(f"{STAIRCASE_DECK} must hold exactly one venvelope, tran, save and wrdata: {found}")
+        raise MeasureError(f"the staircase deck must hold exactly one venvelope, tran, save and wrdata: {found}")
     return "\n".join(lines) + "\n"
 
 
@@ -205,8 +208,11 @@ def level_lists(table):
     return pin, pout, pae
 
 
-def held_figures(table, small_signal_db, full=False):
-    """Figures of the held run at its 1 dB point, and of each level."""
+def held_figures(table, small_signal_db, full=False, stack=None):
+    """Figures of the held run at its 1 dB point, and of each level.
+
+    stack, the lower and upper rows, adds the swing ratio at the 1 dB point.
+    """
     pin, pout, pae = level_lists(table)
     if full:
         found = compression(pin, pout)
@@ -221,6 +227,15 @@ def held_figures(table, small_signal_db, full=False):
     figures["pdc_op1db_mw"] = 1e3 * at_point([level["pdc_w"] for level in table], index, fraction)
     for supply in ("output", "driver", "bias"):
         figures[f"i_{supply}_ma"] = 1e3 * at_point([level[f"i_{supply}_a"] for level in table], index, fraction)
+    if stack is not None:
+        swings = {row.name: [at_point([level[f"vce_{row.name}_{side}_swing"] for level in table], index, fraction)
+                             for side in "pn"] for row in stack}
+        lower, upper = stack
+        figures["swing_ratio"] = swing_ratio(swings[upper.name], swings[lower.name])
+        for number, level in enumerate(table, start=1):
+            figures[f"swing_ratio_{number}"] = swing_ratio(
+                [level[f"vce_{upper.name}_{side}_swing"] for side in "pn"],
+                [level[f"vce_{lower.name}_{side}_swing"] for side in "pn"])
     for number, level in enumerate(table, start=1):
         figures[f"gain_{number}_db"] = pout[number - 1] - pin[number - 1]
         figures[f"pae_{number}_pct"] = pae[number - 1]
@@ -240,11 +255,20 @@ def write_levels(path, table, available):
             handle.write(",".join(values) + "\n")
 
 
-def read_held(folder, levels, volts, first=FIRST_HOLD, following=NEXT_HOLD, periods=WINDOW_PERIODS):
-    """Read a held record into its level table and the available power of each level."""
-    time, columns = read_table(os.path.join(folder, HELD_RECORD), column_names([]))
+def read_held(folder, levels, volts, first=FIRST_HOLD, following=NEXT_HOLD, periods=WINDOW_PERIODS, stack=None):
+    """Read a held record into its level table and the available power of each level.
+
+    stack, the lower and upper rows, adds each level's Vce swing of each side.
+    """
+    nodes = [] if stack is None else stack_nodes(stack)
+    time, columns = read_table(os.path.join(folder, HELD_RECORD), column_names([]) + nodes)
     windows = held_windows(levels, first, following, periods)
     table = analyse(time, columns, [], volts, windows)
+    for row in stack or []:
+        for side in "pn":
+            vce = columns[row.collector_node[side]] - columns[row.emitter_node[side]]
+            for level, window in zip(table, windows):
+                level[f"vce_{row.name}_{side}_swing"] = swing(time, vce, window)
     return table, available_dbm(time, columns, windows)
 
 
@@ -282,9 +306,11 @@ def main(argv=None):
         levels = [point_available + offset for offset in OFFSETS_DB]
     print("holding " + ", ".join(f"{level:.2f}" for level in levels) + " dBm available", file=sys.stderr, flush=True)
     held_folder = os.path.join(folder, "held")
-    simulate(held_folder, with_setup(held_deck(staircase, levels), "JELPA held levels", header, netlist), netlist)
-    held, available = read_held(held_folder, len(levels), volts)
-    figures = held_figures(held, stair["gain_db"], options.full)
+    stack = stack_rows(rows)
+    deck = held_deck(staircase, levels, nodes=stack_nodes(stack))
+    simulate(held_folder, with_setup(deck, "JELPA held levels", header, netlist), netlist)
+    held, available = read_held(held_folder, len(levels), volts, stack=stack)
+    figures = held_figures(held, stair["gain_db"], options.full, stack)
     write_levels(os.path.join(held_folder, "levels.csv"), held, available)
 
     for number, level in enumerate(available, start=1):
@@ -293,6 +319,7 @@ def main(argv=None):
     figures["staircase_op1db_dbm"] = stair["op1db_dbm"]
     figures["staircase_pae_op1db_pct"] = stair["pae_op1db_pct"]
     figures["staircase_pdc_op1db_mw"] = stair["pdc_op1db_mw"]
+    figures["staircase_swing_ratio"] = stair["swing_ratio"]
     figures["op1db_shift_db"] = figures["op1db_dbm"] - stair["op1db_dbm"]
     for name, value in figures.items():
         print_figure(name, value)

@@ -32,6 +32,34 @@ def column_names(rows):
     return names
 
 
+def stack_rows(rows):
+    """Return the output stage's lower and upper rows: the rows of the last cell with device rows."""
+    found = [row for row in rows if row.name.split("_")[0] == rows[-1].name.split("_")[0]]
+    if len(found) != 2:
+        raise MeasureError(f"the output stage has {len(found)} device rows, not a stack of two")
+    return found
+
+
+def stack_nodes(rows):
+    """Vectors of the stack's emitter and collector nodes, which the swing is read from."""
+    return [node for row in stack_rows(rows) for side in "pn" for node in (row.emitter_node[side],
+                                                                          row.collector_node[side])]
+
+
+def swing(time, vce, window):
+    """Half the peak-to-peak of a Vce record over a window."""
+    mask = (time >= window[0]) & (time <= window[1])
+    if not mask.any():
+        raise MeasureError(f"no record point lies in the window {window[0]:.4g} to {window[1]:.4g} s")
+    return 0.5 * float(vce[mask].max() - vce[mask].min())
+
+
+def swing_ratio(upper_swings, lower_swings):
+    """Upper over lower swing of each side, and the ratio farther from 1."""
+    ratios = [upper / lower for upper, lower in zip(upper_swings, lower_swings)]
+    return farther_from_one(ratios)
+
+
 def terminal(columns, row, side):
     """Return a row's current into its emitter and out of its collector on one side."""
     emitter = row.emitter_sign[side] * columns[row.emitter_strap[side]]
@@ -121,8 +149,7 @@ def analyse(time, columns, rows, supply_volts, windows=None):
                     level[f"load_line_{row.name}_ohm"] = float(1 / np.real(admittance))
                 vce = columns[row.collector_node[side]] - columns[row.emitter_node[side]]
                 level[f"vce_{row.name}_{side}_dc"] = average(vce, window)
-                mask = (time >= window[0]) & (time <= window[1])
-                level[f"vce_{row.name}_{side}_swing"] = 0.5 * (vce[mask].max() - vce[mask].min())
+                level[f"vce_{row.name}_{side}_swing"] = swing(time, vce, window)
 
             # Keep the row's own current transfer
             level[f"current_ratio_{row.name}"] = collector_amplitude / emitter_amplitude
@@ -190,10 +217,7 @@ def sweep_figures(time, columns, rows, table):
     figures["pdc_op1db_mw"] = 1e3 * at_op1db("pdc_w")
 
     # Output stage: the rows of the last cell with device rows, lower row first
-    output_rows = [row for row in rows if row.name.split("_")[0] == rows[-1].name.split("_")[0]]
-    if len(output_rows) != 2:
-        raise MeasureError(f"the output stage has {len(output_rows)} device rows, not a stack of two")
-    lower, upper = output_rows
+    lower, upper = stack_rows(rows)
     figures["pout_collector_op1db_dbm"] = float(dbm(at_op1db(f"p_out_{upper.name}_w")))
     figures["pout_pad_op1db_dbm"] = found["op1db_dbm"]
 
@@ -203,12 +227,11 @@ def sweep_figures(time, columns, rows, table):
     figures["backoff_current_ratio"] = at_point(currents, back_index, back_fraction) / currents[saturation_level]
 
     # Stack swing and DC balance at oP1dB
-    ratios = []
     imbalances = []
     for side in "pn":
-        ratios.append(at_op1db(f"vce_{upper.name}_{side}_swing") / at_op1db(f"vce_{lower.name}_{side}_swing"))
         imbalances.append(abs(at_op1db(f"vce_{upper.name}_{side}_dc") - at_op1db(f"vce_{lower.name}_{side}_dc")))
-    figures["swing_ratio"] = farther_from_one(ratios)
+    figures["swing_ratio"] = swing_ratio([at_op1db(f"vce_{upper.name}_{side}_swing") for side in "pn"],
+                                         [at_op1db(f"vce_{lower.name}_{side}_swing") for side in "pn"])
     figures["vce_imbalance_v"] = worst(imbalances, "high")
 
     # Device stress up to the end of the Psat level

@@ -9,6 +9,7 @@ from conftest import ROOT, write_record
 from measure import MeasureError
 from measure.cw import (ERRORS, HELD_RECORD, STAIRCASE_DECK, held_deck, held_figures, held_point, held_stops,
                         inline_includes, read_held)
+from measure.netlist import Row
 from measure.records import run_post
 
 FREQUENCY = 135e9
@@ -43,8 +44,36 @@ def input_1db_dbm():
     return 10 * np.log10(middle ** 2 / 200) + 30
 
 
-def held_record(folder, driver_scale=1.0):
-    """Write a held record of five levels about the limiter's 1 dB point."""
+def stack_row(name, emitter, collector):
+    """A stack row whose nodes carry these names a side, with the straps that the held record leaves out."""
+    nodes = {side: f"@r.xpa.r{emitter}{side}[i]" for side in "pn"}
+    return Row(name=name, emitters=30, emitter_node={side: f"v(xpa.{emitter}{side})" for side in "pn"},
+               collector_node={side: f"v(xpa.{collector}{side})" for side in "pn"}, emitter_strap=nodes,
+               collector_strap=nodes, emitter_sign={"p": 1.0, "n": 1.0}, collector_sign={"p": 1.0, "n": 1.0},
+               transport={"p": [], "n": []})
+
+
+STACK = (stack_row("stack", "lowe", "lowc"), stack_row("stack_upper", "upe", "upc"))
+
+
+def stack_columns(time, carrier, index, upper_over_lower):
+    """Stack nodes whose upper swing is upper_over_lower[side] times the lower one, rising with the level."""
+    columns = {}
+    lower_swing = np.linspace(0.3, 0.7, 5)[index]
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        middle = 1.1 + sign * lower_swing * carrier
+        columns[f"v(xpa.lowe{side})"] = np.full(time.size, 0.02)
+        columns[f"v(xpa.lowc{side})"] = 0.02 + middle
+        columns[f"v(xpa.upe{side})"] = 0.02 + middle
+        columns[f"v(xpa.upc{side})"] = 0.02 + middle + 1.2 + sign * upper_over_lower[side] * lower_swing * carrier
+    return columns
+
+
+def held_record(folder, driver_scale=1.0, upper_over_lower=None):
+    """Write a held record of five levels about the limiter's 1 dB point.
+
+    upper_over_lower adds stack nodes with that swing ratio on each side.
+    """
     point = input_1db_dbm()
     levels = point + np.array([-2.0, -1.25, -0.5, 0.25, 1.0])
     stops = held_stops(len(levels), FIRST, FOLLOWING)
@@ -63,6 +92,8 @@ def held_record(folder, driver_scale=1.0):
         "i(vdrive)": -1e-3 * driver_scale * np.array(DRIVER_MA)[index],
         "i(vbias)": np.full(time.size, -1e-3 * BIAS_MA),
     }
+    if upper_over_lower is not None:
+        columns.update(stack_columns(time, carrier, index, upper_over_lower))
     write_record(os.path.join(folder, HELD_RECORD), "time", columns, time)
     return point, levels
 
@@ -97,6 +128,25 @@ def test_doubled_driver_current(case_folder):
     assert doubled["pae_op1db_pct"] < 0.8 * plain["pae_op1db_pct"]
 
 
+def test_swing_ratio_at_the_held_point(case_folder):
+    print("the held swing ratio must be the side farther from 1, in either order of the sides")
+    for ratios, expected in (({"p": 1.2, "n": 0.9}, 1.2), ({"p": 0.9, "n": 1.2}, 1.2), ({"p": 1.2, "n": 0.75}, 0.75),
+                             ({"p": 2.0, "n": 2.0}, 2.0)):
+        held_record(case_folder, upper_over_lower=ratios)
+        table, _ = read_held(case_folder, 5, VOLTS, FIRST, FOLLOWING, PERIODS, stack=STACK)
+        figures = held_figures(table, GAIN_DB, stack=STACK)
+        print(f"  sides {ratios}: {figures['swing_ratio']:.4f}")
+        assert figures["swing_ratio"] == pytest.approx(expected, rel=1e-3)
+        assert figures["swing_ratio_1"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_missing_stack_node_fails(case_folder):
+    print("a held record without the stack's nodes must fail when the swing is asked for")
+    held_record(case_folder)
+    with pytest.raises(MeasureError, match="lowe"):
+        read_held(case_folder, 5, VOLTS, FIRST, FOLLOWING, PERIODS, stack=STACK)
+
+
 def test_garbled_record_fails(case_folder):
     held_record(case_folder)
     path = os.path.join(case_folder, HELD_RECORD)
@@ -128,8 +178,9 @@ def test_held_deck_from_the_staircase():
     print("the held deck must keep the staircase's circuit and change only its drive, length and saves")
     with open(os.path.join(ROOT, STAIRCASE_DECK)) as handle:
         staircase = inline_includes(handle.read(), ROOT)
-    deck = held_deck(staircase, [0.0, 1.0, 2.0])
-    assert "tran 0.1p 30.1n 0 0.2p" in deck
+    deck = held_deck(staircase, [0.0, 1.0, 2.0], nodes=["v(xpa.lowcp)"])
+    assert "tran 0.1p 30.1n 0 0.1p" in deck
+    assert "v(iref) i(viref) i(vout) i(vdrive) i(vbias) v(xpa.lowcp)" in deck
     assert "20100p 0.447214 20110p 0.501782" in deck
     assert f"wrdata {HELD_RECORD} " in deck
     assert "xpa.xd0" not in deck.split(".control")[-1]

@@ -13,7 +13,7 @@ the collector swing. Lumped L-match networks carry inductors of Q = 15 at
 ```
           match_in   D0         mid0      D1         mid1      D2         mid2      D3        mid3      stack                    match_out
 inp/inn ── C, L ──── CB ─────── L-match ─ CB ─────── L-match ─ CB ─────── L-match ─ CB ────── L-match ─ lower CB, upper CB ─────── L, C ──── outp/outn
-100 ohm              4 e, tied            10 e, tied           20 e, tied           40 e                30 e each, C_b 44 fF       100 ohm
+100 ohm              4 e, tied            10 e, tied           20 e, tied           40 e                30 e each, C_b 43 fF       100 ohm
                      vb_drv0              vb_drv1              vb_drv2              vb_drv3             vb_low, vb_high
 bias: iref ── Widlar copy ── PMOS mirror ── reference HBT, follower and 100 uA sink per output; vb_high from a regulated divider of share 0.5
 ```
@@ -97,37 +97,49 @@ verdict of the run follows them at the end of its output.
 | fast_cold | ff, bcs | 2.6 V | 1.55 V | -20 C |
 
 The amplifier meets every large-signal row of the specification at every
-corner on the schematic: the 1 dB point lies 0.1 to 1.1 dB under
-saturation, at 13.4 dBm at slow_hot and 15.0 to 17.6 dBm at the other
-corners, with 5.8 to 11.9% PAE there. Held at slow_hot (bench cw, the first
-level 20 ns, each next 5 ns, schematic, CI run of f49b4e8), the 1 dB point
-is 14.0 dBm with 6.41% PAE,
-higher than the staircase's, because the clamped rows draw more DC as they
-settle. Its gain is thinnest at slow_hot (11.5 dB of S21, 10.9 dB of tone
-gain) and at the crossing of slow HBTs with fast passives, outside the
-locked corners (9.24 dB of tone gain). It is stable inside and out: every
-interstage node rings down after a kick with every lead at twice its
-estimate. doc/design_notes.rst gives the stage ledger, the held ledger at
-slow_hot, the interface tables and every failure met on the way.
+corner on the schematic: the 1 dB point lies 0.1 to 1.3 dB under
+saturation, at 13.45 dBm at slow_hot and 14.6 to 17.3 dBm at the other
+corners, with 6.1 to 10.6% PAE there. Held at slow_hot (bench cw, the first
+level 20 ns, each next 5 ns, schematic, `signoff sim signoff/jelpa.toml cw
+--corner slow_hot`), the 1 dB point is 14.08 dBm with 6.66% PAE. Its gain is thinnest at slow_hot (11.6 dB
+of S21, 11.1 dB of tone gain) and at the crossing of slow HBTs with fast
+passives, outside the locked corners (9.19 dB of tone gain, `make crossed`). It is
+stable inside and out: every interstage node rings down after a kick with
+every lead at twice its estimate. doc/design_notes.rst gives the stage
+ledger, the held ledger at slow_hot, the interface tables and every failure
+met on the way.
+
+The swing split (row swing_ratio) is also read at every crossing of both
+supply ranges and both ends of the temperature range with the slow, typical
+and fast process (`make swing`, 24 staircases, schematic). It lies within
+0.840 and 1.060 at 23 of them. At the fast process, -20 C, 2.4 V and
+1.55 V the sweep fails its settling test at a level past Psat, so that
+crossing has no figure and the swing ratio is not shown there. Held at the
+slow process and -20 C (`make swing-held`) it reads 1.098 at 2.4 V and
+1.101 at 2.6 V. With each supply fed through 0.1 ohm instead of 0.5 ohm
+it reads 0.016 higher at the slow process, -20 C and 2.6 V. The gap reaches
+1.47 dB at the slow process, -20 C, 2.6 V and 1.55 V, against the
+specification's 1.5 dB.
 
 Five of the project's own rows stay open after three recorded attempts
 each, with their analysis in signoff/pending. The peak current, read from
-each device's transport current, which the card's ikf bounds, reaches 5 to
-6.7 mA per emitter through Psat, mostly in the class-AB D0, which passes
-the input current of a level 8 to 10 dB past its 1 dB point. The clamped
-stack swings past 2 V of Vce at its knee whatever its load line (design
-review, R23). The stack's DC split at oP1dB (row vce_imbalance) is off by
-up to 135 mV at slow_hot, because the stack's current at oP1dB is five
-times its rest current. The stack's rest current falls to 13 mA at -20 C by
-design (row startup_current). The followers of vb_drv3 and vb_low ring after
-a small load step with a damping ratio near 0.3 (row bias_ring_ratio).
+each device's transport current, which the card's ikf bounds, reaches 5.2
+to 6.2 mA per emitter through Psat, in the class-AB D0, which passes the
+input current of a level 8 to 10 dB past its 1 dB point, or in the stack at
+the fast corners. The clamped stack swings past 2 V of Vce at its knee
+whatever its load line (design review, R23). The stack's DC split at oP1dB
+(row vce_imbalance) is off by up to 140 mV at slow_hot, because the stack's
+current at oP1dB is five times its rest current. The stack's rest current
+falls to 13 mA at -20 C by design (row startup_current). The followers of
+vb_drv3 and vb_low ring after a small load step with a damping ratio near
+0.3 (row bias_ring_ratio).
 
-The transient benches take a largest step of 0.2 ps. Halving it raised the
-staircase's oP1dB by 0.26 dB and its PAE by 0.33 points at slow_hot
-(schematic, staircase, the psweep deck with only the step changed, on the
-circuit before the drivers' lower feeds), so the
-large-signal figures read a few tenths of a dB low; this stands in
-signoff/pending as transient_step.
+The power sweep and the held bench integrate with trap at a 0.1 ps largest
+step. Halving it left the swing ratio at slow_cold at 1.057 and moved the
+gap by 0.012 dB (schematic, the psweep deck with only the step changed).
+The other large-signal benches (tone and alpha at 0.2 ps, overdrive at
+0.3 ps) keep gear, which read the figures a few tenths of a dB low at
+slow_hot; this stands in signoff/pending as transient_step.
 
 Two planted faults stand in tests/faults/. An interstage capacitor entered
 in pF instead of fF, and the mid-node inductor entered ten times too large,
@@ -179,8 +191,8 @@ load stay those of the sweep. Each level is read by DFT over its last
 134 periods (about 1 ns), and the same settling test as the sweep's applies
 between the halves of that window. The held oP1dB is the output power where
 the held gain falls 1 dB below the staircase's small-signal gain,
-interpolated between the held levels as in the sweep, and PAE, DC power and
-each supply's current there come from the held record. The bench fails when
+interpolated between the held levels as in the sweep, and PAE, DC power,
+each supply's current and the swing ratio there come from the held record. The bench fails when
 the levels do not bracket that point.
 
 ## CI time
@@ -228,6 +240,8 @@ Other targets:
 | `make mag` | one-stage MAG and U of a driver side and a stack side at tt and slow_hot |
 | `make cw-tt` | the held bench at tt: five levels about the 1 dB point, the first held 20 ns and each next 5 ns, printed as a table |
 | `make sweep-cw` | every staircase level held at slow_hot, the first 20 ns and each next 5 ns, printed as a table (about 40 minutes) |
+| `make swing` | the power sweep at the slow, typical and fast process, each crossed with both ends of the output-stage supply, the driver supply and the temperature range (24 runs of sweeps/swing.toml), judged by the specification's psweep rows |
+| `make swing-held` | the held bench at the slow process and -20 C at 2.4 and 2.6 V, with the swing ratio read at the held 1 dB point (row cw_swing_ratio) |
 | `make plots` | the main job, then doc/psweep_tt.png from its level table |
 
 CI runs `.ci/run`, which checks for ngspice 45, the kit and `signoff`,
