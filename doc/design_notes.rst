@@ -812,7 +812,10 @@ Overdrive bench run time
    corners, where the swing ratio is 0.84 to 0.86). A drive set past each
    corner's own 1 dB point would shorten the runs but ease row bias_drift at
    the fast corners, and a larger step or a shorter record would change the
-   figure, so neither was taken. The bench keeps minutes = 60.
+   figure, so neither was taken. The bench keeps minutes = 60. With C_b on
+   its 6 pH strap the overdrive runs took 6 minutes at slow_hot and 10 to
+   17 minutes at the other corners in the clean-clone CI run of 40c1a7f
+   (9.5 and 17 to 29 before); the step counts were not taken again.
 :Run: ``signoff sim`` of a 2.6 ns copy of benches/overdrive.sp with
    ``rusage all`` at every corner, and at tt and fast_cold with the
    variants named above (development copies, not kept in the project).
@@ -1525,18 +1528,22 @@ levels 13 to 18), and settled only at fast_cold. The gap reaches 1.47 dB
 at the slow process, -20 C, 2.6 V and 1.55 V.
 
 The held bench (``make swing-held``) reads the ratio at the held 1 dB point
-at the slow process and -20 C with 1.45 V on the drivers:
+at the slow process and -20 C with 1.45 V on the drivers. The same bench was
+also run once at fast_cold, where the ratio is lowest
+(``signoff sim sweeps/swing.toml cw --corner fast --at temp=-20 --at
+vdd=2.6 --at vdrv=1.55``):
 
-=============  =========  ==========  =========  ==========  ===========
-vcc_out (V)    held       staircase   held       held PAE    circuit
-               ratio      ratio       oP1dB      (%)
-                                      (dBm)
-=============  =========  ==========  =========  ==========  ===========
-2.4            1.098      1.057       15.26      9.82        final
-2.6            1.101      1.057       15.98      10.48       final
-2.4            1.227      1.244       15.59      10.12       before
-2.6            1.251      1.266       16.30      10.82       before
-=============  =========  ==========  =========  ==========  ===========
+=============  =============  =========  ==========  =========  ==========  ===========
+process,       vcc_out (V)    held       staircase   held       held PAE    circuit
+temp                          ratio      ratio       oP1dB      (%)
+                                                     (dBm)
+=============  =============  =========  ==========  =========  ==========  ===========
+slow, -20 C    2.4            1.098      1.057       15.26      9.82        final
+slow, -20 C    2.6            1.101      1.057       15.98      10.48       final
+fast, -20 C    2.6            0.825      0.843       17.26      10.12       final
+slow, -20 C    2.4            1.227      1.244       15.59      10.12       before
+slow, -20 C    2.6            1.251      1.266       16.30      10.82       before
+=============  =============  =========  ==========  =========  ==========  ===========
 
 "Before" is the circuit with C_b of 44 fF on its 10 pH lead, on the same
 decks. Held, the final circuit's ratio rises from 1.01 at the first level
@@ -1572,7 +1579,10 @@ oP1dB, most at the fast corners. Its smaller effective C_b (about 53 fF
 against 64 fF) raises R_L^I from 32 to 38 ohm at tt, so the lower device
 takes a larger share of the swing. With every lead doubled the least
 K is 653 at fast_cold, quiet_internal rings at most 0.146 mV (fast_hot), and
-alpha_simulated reads 0.74 to 0.80.
+alpha_simulated reads 0.74 to 0.80. Row bias_drift reads 11.3 to 16.6 mV
+against its 20 mV, up from 2.0 and 6.7 mV at fast_cold and fast_hot
+(clean-clone CI runs of 40c1a7f and f49b4e8), and the quiescent and
+start-up rows read as before.
 
 Swing ratio over 1.25 at the slow process and -20 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -45,7 +45,7 @@ densities).
 
 Every figure below comes from the schematic (no layout is drawn yet),
 simulated by `signoff run signoff/jelpa.toml` in the clean-clone CI run of
-commit f49b4e8 (`make test`), at each of the five corners of the limits
+commit 40c1a7f (`make test`), at each of the five corners of the limits
 file. The large-signal rows are staircase figures of bench psweep, except
 the two cw rows, which are held figures of bench cw at slow_hot. Rows
 marked project are the project's own; stretch rows are printed and gate
@@ -54,37 +54,37 @@ verdict of the run follows them at the end of its output.
 
 | row (unit) | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical (dB) | at least 9 | 19.6 |  |  |  |  | met |
-| function (dB) | at least 9 | 19.6 | 10.9 | 16.1 | 19.2 | 21.2 | met |
-| gain (dB) | at least 9 | 19.4 | 11.5 | 16.5 | 18.4 | 20.3 | met |
-| gain_mismatch (dB) | at least 9 | 17.2 (least of 10) |  |  |  |  | met |
-| stability_k | at least 1 | 5761 | 9849 | 8275 | 3378 | 2263 | met |
+| function_typical (dB) | at least 9 | 19.5 |  |  |  |  | met |
+| function (dB) | at least 9 | 19.5 | 11.1 | 16.2 | 18.7 | 20.6 | met |
+| gain (dB) | at least 9 | 19.1 | 11.6 | 16.6 | 17.8 | 19.6 | met |
+| gain_mismatch (dB) | at least 9 | 16.8 (least of 10) |  |  |  |  | met |
+| stability_k | at least 1 | 5977 | 11640 | 8922 | 3483 | 2371 | met |
 | stability_delta | at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
 | quiet (mV) | at most 1 | 0.0138 | 0.00827 | 0.0111 | 0.0174 | 0.0225 | met |
-| op1db (dBm) | at least 10 | 16.5 | 13.4 | 15.0 | 17.6 | 17.6 | met |
-| compression_gap (dB) | at most 1.5 | 0.619 | 0.903 | 1.10 | 0.243 | 0.135 | met |
-| pae_op1db (%) | at least 5 | 11.3 | 5.81 | 9.12 | 10.6 | 11.9 | met |
-| backoff_current | at most 0.85 | 0.364 | 0.505 | 0.421 | 0.343 | 0.339 | met |
-| swing_ratio | at least 0.8, at most 1.25 | 1.12 | 1.04 | 1.22 | 0.854 | 0.849 | met |
+| op1db (dBm) | at least 10 | 16.2 | 13.4 | 14.6 | 17.3 | 17.1 | met |
+| compression_gap (dB) | at most 1.5 | 0.542 | 0.860 | 1.30 | 0.113 | 0.103 | met |
+| pae_op1db (%) | at least 5 | 10.6 | 6.14 | 9.02 | 9.22 | 9.61 | met |
+| backoff_current | at most 0.85 | 0.358 | 0.491 | 0.404 | 0.343 | 0.330 | met |
+| swing_ratio | at least 0.8, at most 1.25 | 1.01 | 0.951 | 1.06 | 0.847 | 0.843 | met |
 | quiescent_power (mW) | at most 130 | 126.4 |  |  |  |  | met |
 | model_agreement (dB) | at most 0.5 |  |  |  |  |  | not built |
-| op1db_stretch (dBm) | stretch, at least 12 | 16.5 | 13.4 | 15.0 | 17.6 | 17.6 | printed |
-| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.619 | 0.903 | 1.10 | 0.243 | 0.135 | printed |
-| cw_op1db (dBm), held | project, at least 10 |  | 14.0 |  |  |  | met |
-| cw_pae_op1db (%), held | project, at least 5 |  | 6.41 |  |  |  | met |
-| peak_current_per_emitter (mA), transport | project, at most 2.25 | 5.16 | 5.76 | 6.40 | 6.69 | 4.94 | open |
-| peak_vce (V) | project, at most 2 | 2.67 | 2.40 | 2.53 | 2.93 | 3.02 | open |
-| vce_imbalance (V) | project, at most 0.03 | 0.0414 | 0.135 | 0.0807 | 0.0112 | 0.0146 | open |
-| quiet_internal (mV) | project, at most 1 | 0.126 | 0.0877 | 0.108 | 0.146 | 0.139 | met |
+| op1db_stretch (dBm) | stretch, at least 12 | 16.2 | 13.4 | 14.6 | 17.3 | 17.1 | printed |
+| compression_gap_stretch (dB) | stretch, at most 0.8 | 0.542 | 0.860 | 1.30 | 0.113 | 0.103 | printed |
+| cw_op1db (dBm), held | project, at least 10 |  | 14.1 |  |  |  | met |
+| cw_pae_op1db (%), held | project, at least 5 |  | 6.66 |  |  |  | met |
+| peak_current_per_emitter (mA), transport | project, at most 2.25 | 5.18 | 5.51 | 6.24 | 6.09 | 6.24 | open |
+| peak_vce (V) | project, at most 2 | 2.65 | 2.33 | 2.46 | 2.90 | 2.97 | open |
+| vce_imbalance (V) | project, at most 0.03 | 0.0248 | 0.140 | 0.0697 | 0.0238 | 0.0263 | open |
+| quiet_internal (mV) | project, at most 1 | 0.125 | 0.0876 | 0.108 | 0.146 | 0.139 | met |
 | startup_current (mA) | project, at least 15 | 15.9 | 18.4 | 13.1 | 19.2 | 13.7 | open |
 | startup_settled (mV) | project, at most 2 | 1.05 | 0.835 | 0.930 | 0.841 | 0.957 | met |
-| bias_drift (mV) | project, at most 20 | 13.6 | 16.8 | 13.8 | 6.68 | 2.00 | met |
+| bias_drift (mV) | project, at most 20 | 15.9 | 16.6 | 13.1 | 14.5 | 11.3 | met |
 | bias_ring_ratio | project, at most 0.25 | 0.364 | 0.270 | 0.339 | 0.419 | 0.404 | open |
-| stability_k_leads_doubled | project, at least 1 | 1198 | 1819 | 1615 | 900.4 | 611.2 | met |
+| stability_k_leads_doubled | project, at least 1 | 1402 | 2609 | 1910 | 1012 | 653.2 | met |
 | stability_delta_leads_doubled | project, at most 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | met |
-| alpha_derived | stretch, at least 0.85 | 0.935 | 0.919 | 0.921 | 0.949 | 0.950 | printed |
-| alpha_simulated | stretch, at least 0.85 | 0.772 | 0.706 | 0.735 | 0.787 | 0.805 | printed |
-| alpha_simulated_op1db | stretch, at least 0.85 | 0.774 | 0.724 | 0.751 | 0.774 | 0.792 | printed |
+| alpha_derived | stretch, at least 0.85 | 0.931 | 0.912 | 0.913 | 0.947 | 0.948 | printed |
+| alpha_simulated | stretch, at least 0.85 | 0.786 | 0.742 | 0.768 | 0.786 | 0.803 | printed |
+| alpha_simulated_op1db | stretch, at least 0.85 | 0.799 | 0.761 | 0.787 | 0.798 | 0.817 | printed |
 | inductor_q | project, at least 14.9, at most 15.1 | 15 |  |  |  |  | met |
 | inductor_rdc (mohm) | project, at most 10 | 8 |  |  |  |  | met |
 
@@ -100,26 +100,27 @@ The amplifier meets every large-signal row of the specification at every
 corner on the schematic: the 1 dB point lies 0.1 to 1.3 dB under
 saturation, at 13.45 dBm at slow_hot and 14.6 to 17.3 dBm at the other
 corners, with 6.1 to 10.6% PAE there. Held at slow_hot (bench cw, the first
-level 20 ns, each next 5 ns, schematic, `signoff sim signoff/jelpa.toml cw
---corner slow_hot`), the 1 dB point is 14.08 dBm with 6.66% PAE. Its gain is thinnest at slow_hot (11.6 dB
+level 20 ns, each next 5 ns, schematic, CI run of 40c1a7f), the 1 dB
+point is 14.08 dBm with 6.66% PAE. Its gain is thinnest at slow_hot (11.6 dB
 of S21, 11.1 dB of tone gain) and at the crossing of slow HBTs with fast
-passives, outside the locked corners (9.19 dB of tone gain, `make crossed`). It is
-stable inside and out: every interstage node rings down after a kick with
-every lead at twice its estimate. doc/design_notes.rst gives the stage
+passives, outside the locked corners (9.19 dB of tone gain, `make
+crossed`). It is stable inside and out: every interstage node rings down
+after a kick with every lead at twice its estimate. doc/design_notes.rst gives the stage
 ledger, the held ledger at slow_hot, the interface tables and every failure
 met on the way.
 
 The swing split (row swing_ratio) is also read at every crossing of both
 supply ranges and both ends of the temperature range with the slow, typical
-and fast process (`make swing`, 24 staircases, schematic). It lies within
+and fast process (`make swing`, 24 staircases, schematic). It lies between
 0.840 and 1.060 at 23 of them. At the fast process, -20 C, 2.4 V and
 1.55 V the sweep fails its settling test at a level past Psat, so that
-crossing has no figure and the swing ratio is not shown there. Held at the
-slow process and -20 C (`make swing-held`) it reads 1.098 at 2.4 V and
-1.101 at 2.6 V. With each supply fed through 0.1 ohm instead of 0.5 ohm
-it reads 0.016 higher at the slow process, -20 C and 2.6 V. The gap reaches
-1.47 dB at the slow process, -20 C, 2.6 V and 1.55 V, against the
-specification's 1.5 dB.
+crossing has no figure and the swing ratio is not shown to hold there.
+Held at the slow process and -20 C (`make swing-held`) the ratio reads
+1.098 at 2.4 V and 1.101 at 2.6 V, and held at fast_cold 0.825 (`signoff
+sim sweeps/swing.toml cw` at that corner). With each supply fed through
+0.1 ohm instead of 0.5 ohm it reads 0.016 higher at the slow process, -20 C
+and 2.6 V (a copy of the psweep deck). The gap reaches 1.47 dB at the slow
+process, -20 C, 2.6 V and 1.55 V, against the specification's 1.5 dB.
 
 Five of the project's own rows stay open after three recorded attempts
 each, with their analysis in signoff/pending. The peak current, read from
@@ -144,11 +145,11 @@ slow_hot; this stands in signoff/pending as transient_step.
 Two planted faults stand in tests/faults/. An interstage capacitor entered
 in pF instead of fF, and the mid-node inductor entered ten times too large,
 are both caught by row gain of the short sparam bench (the second takes S21
-to 5.7 dB at slow_hot).
+to 5.8 dB at slow_hot, CI run of 40c1a7f).
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
-The plot is the tt level table of the CI run of commit f49b4e8 (schematic),
+The plot is the tt level table of the CI run of commit 40c1a7f (schematic),
 drawn by measure.plot; `make plots` runs the main job and draws it again.
 
 ## How the power sweep is measured
@@ -197,20 +198,19 @@ the levels do not bracket that point.
 
 ## CI time
 
-A clean-clone CI run (`.ci/run` in a fresh clone of commit 3a46d36 with the
-specification's files beside it, an empty HOME, 8 cores) took 2,254 s, of
-which 2,185 s were sign-off simulation and checks, planted faults included,
-and ended SIGNOFF OPEN. Its processes used 186 CPU-minutes (165 in the run of
-69dffc2), over the project's budget of 150, which a machine of two cores
-needs to finish within CI's 120 minutes. The overdrive bench (30 ns of drive at a 0.3 ps step)
-takes about 97 of them: 9.5 minutes at slow_hot and 17 to 29 at the other
-corners, where the drive saturates D1, D3 and the stack's lower device and
-ngspice rejects many steps (doc/design_notes.rst, "Overdrive bench run
-time"). The held bench takes about 20 minutes at slow_hot, the power sweep
-4 to 5.5 minutes a corner. The results table above comes from the run of
-f49b4e8, which differs from 3a46d36 in documents and in the CI script's
-report only. CI prints its wall time and its CPU total at the end. A run
-pinned to two cores has not been made.
+A clean-clone CI run (`.ci/run` in a fresh clone of commit 40c1a7f with the
+specification's files beside it, an empty HOME, 8 cores, with one held run
+of `signoff sim` beside it for most of its time) took 1,689 s, of which
+1,644 s were sign-off simulation and checks, planted faults included, and
+ended SIGNOFF OPEN. Its processes used 117.6 CPU-minutes, within the
+project's budget of 150, which a machine of two cores needs to finish
+within CI's 120 minutes. The overdrive bench (30 ns of drive at a 0.3 ps
+step) is the longest: its runs took 6 minutes at slow_hot and 10 to 17 at
+the other corners, against 9.5 and 17 to 29 before C_b moved to its 6 pH
+strap (doc/design_notes.rst, "Overdrive bench run time"; why they shortened
+was not looked into). The held bench took 18 minutes at slow_hot and the
+power sweep 4 to 5 minutes a corner. CI prints its wall time and its CPU
+total at the end. A run pinned to two cores has not been made.
 
 ## Quick start
 
