@@ -34,10 +34,8 @@ xupn ucn bun umn gnd npn13G2 nx=10 m=3
 * C_b with its 6 pH plate strap in pa.sp sets R_L^I at the upper emitters and
 * so the swing split. The 10% cap corner of cap_cmim sets most of the split's
 * spread over the corners, and the strap magnifies that corner by
-* 1 / (1 - w^2 L C_b): 1.23 here, 1.46 with the 10 pH lead of the other
-* plates, which left the ratio at 0.79 to 1.29 over the supply and
-* temperature ranges. The two bases stay apart, because a shared node would
-* be a differential ground and void C_b.
+* 1 / (1 - w^2 L C_b), 1.23 here, so it is kept short. The two bases stay
+* apart, because a shared node would be a differential ground and void C_b.
 xcbp bup cbplatep cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 xcbn bun cbplaten cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 

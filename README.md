@@ -206,10 +206,9 @@ ended SIGNOFF OPEN. Its processes used 117.6 CPU-minutes, within the
 project's budget of 150, which a machine of two cores needs to finish
 within CI's 120 minutes. The overdrive bench (30 ns of drive at a 0.3 ps
 step) is the longest: its runs took 6 minutes at slow_hot and 10 to 17 at
-the other corners, against 9.5 and 17 to 29 before C_b moved to its 6 pH
-strap (doc/design_notes.rst, "Overdrive bench run time"; why they shortened
-was not looked into). The held bench took 18 minutes at slow_hot and the
-power sweep 4 to 5 minutes a corner. CI prints its wall time and its CPU
+the other corners (doc/design_notes.rst, "Overdrive bench run time"). The
+held bench took 18 minutes at slow_hot and the power sweep 4 to 5 minutes a
+corner. CI prints its wall time and its CPU
 total at the end. A run pinned to two cores has not been made.
 
 ## Quick start
