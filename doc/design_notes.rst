@@ -1670,7 +1670,7 @@ Gear staircase unsettled at fast_cold with a shorter C_b strap
    The same circuits settle on trap at 0.1 ps. A larger or smaller bias
    supply decap (20 or 30 pF behind 2 or 3 ohm, 5 pF behind 5 ohm) rang
    more, 1.7 to 4.9%, and 4 to 12 ohm of damping on the 10 pF left 1.04 to
-   1.10%.
+   1.31%.
 :Fix: benches/psweep.sp integrates with trap at a 0.1 ps largest step, as
    the swing split needs, and the held bench takes the same from it. At
    slow_cold, halving the step to 0.05 ps left the ratio at 1.057 and
@@ -1684,11 +1684,12 @@ Stiff supplies and the settling test at fast -20 C
 
 :Symptom: With every supply fed through 0.1 ohm instead of 0.5 ohm, the
    staircase on trap at 0.1 ps failed its settling test at the fast process
-   and -20 C at all four supply ends (bias supply 1.01 to 1.30%, D3 1.04 to
-   1.08% at levels 16 to 18), on the circuit before the C_b strap. With the
-   bias feed back at 0.5 ohm it still failed (1.01 to 1.13%).
-:Cause: The supply feeds damp the ringing of the bias supply after each
-   level's edge (see "Bias supply ringing within a level").
+   and -20 C at all four supply ends (bias supply up to 1.30%, D3 up to
+   1.08%, at levels 16 to 18), on the circuit before the C_b strap. With the
+   bias feed back at 0.5 ohm it still failed (bias supply 1.01 to 1.13%, D3
+   1.04 to 1.06%).
+:Cause: The 0.5 ohm feeds add damping to the ringing of the supplies after
+   each level's edge (see "Bias supply ringing within a level").
 :Fix: None. The decks keep 0.5 ohm feeds. At the slow process, where the
    ratio is highest, the stiff supplies settle and read the final circuit's
    ratio 0.016 higher: 1.073 and 1.072 at -20 C and 2.6 V with 1.45 and
