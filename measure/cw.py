@@ -52,7 +52,7 @@ def inline_includes(text, root):
         if match:
             path = os.path.join(root, match[1])
             if not os.path.isfile(path):
-                raise MeasureError(f"the staircase deck includes {match[1]}, which is missing")
+                raise MeasureError(f"{STAIRCASE_DECK} includes {match[1]}, which is missing")
             with open(path) as handle:
                 lines += handle.read().splitlines()
         else:
@@ -70,7 +70,7 @@ def record_name(text):
     """Return the file that the deck's wrdata writes."""
     match = re.search(r"(?m)^\s*wrdata\s+(\S+)", text)
     if not match:
-        raise MeasureError("the staircase deck writes no wrdata record")
+        raise MeasureError(f"{STAIRCASE_DECK} writes no wrdata record")
     return match[1]
 
 
@@ -139,7 +139,7 @@ def held_deck(text, available_dbm, first=FIRST_HOLD, following=NEXT_HOLD, nodes=
         else:
             lines += statement
     if any(count != 1 for count in found.values()):
-        raise MeasureError(f"the staircase deck must hold exactly one venvelope, tran, save and wrdata: {found}")
+        raise MeasureError(f"{STAIRCASE_DECK} must hold exactly one venvelope, tran, save and wrdata: {found}")
     return "\n".join(lines) + "\n"
 
 

@@ -40,10 +40,9 @@ def stack_rows(rows):
     return found
 
 
-def stack_nodes(rows):
-    """Vectors of the stack's emitter and collector nodes, which the swing is read from."""
-    return [node for row in stack_rows(rows) for side in "pn" for node in (row.emitter_node[side],
-                                                                          row.collector_node[side])]
+def stack_nodes(stack):
+    """Vectors of the stack rows' emitter and collector nodes, which the swing is read from."""
+    return [node for row in stack for side in "pn" for node in (row.emitter_node[side], row.collector_node[side])]
 
 
 def swing(time, vce, window):

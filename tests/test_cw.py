@@ -46,10 +46,10 @@ def input_1db_dbm():
 
 def stack_row(name, emitter, collector):
     """A stack row whose nodes carry these names a side, with the straps that the held record leaves out."""
-    nodes = {side: f"@r.xpa.r{emitter}{side}[i]" for side in "pn"}
+    straps = {side: f"@r.xpa.r{emitter}{side}[i]" for side in "pn"}
     return Row(name=name, emitters=30, emitter_node={side: f"v(xpa.{emitter}{side})" for side in "pn"},
-               collector_node={side: f"v(xpa.{collector}{side})" for side in "pn"}, emitter_strap=nodes,
-               collector_strap=nodes, emitter_sign={"p": 1.0, "n": 1.0}, collector_sign={"p": 1.0, "n": 1.0},
+               collector_node={side: f"v(xpa.{collector}{side})" for side in "pn"}, emitter_strap=straps,
+               collector_strap=straps, emitter_sign={"p": 1.0, "n": 1.0}, collector_sign={"p": 1.0, "n": 1.0},
                transport={"p": [], "n": []})
 
 
