@@ -45,7 +45,7 @@ densities).
 
 Every figure below comes from the schematic (no layout is drawn yet),
 simulated by `signoff run signoff/jelpa.toml` in the clean-clone CI run of
-commit 40c1a7f (`make test`), at each of the five corners of the limits
+commit 7115491 (`make test`), at each of the five corners of the limits
 file. The large-signal rows are staircase figures of bench psweep, except
 the two cw rows, which are held figures of bench cw at slow_hot. Rows
 marked project are the project's own; stretch rows are printed and gate
@@ -97,39 +97,42 @@ verdict of the run follows them at the end of its output.
 | fast_cold | ff, bcs | 2.6 V | 1.55 V | -20 C |
 
 The amplifier meets every large-signal row of the specification at every
-corner on the schematic: the 1 dB point lies 0.1 to 1.3 dB under
-saturation, at 13.45 dBm at slow_hot and 14.6 to 17.3 dBm at the other
-corners, with 6.1 to 10.6% PAE there. Held at slow_hot (bench cw, the first
-level 20 ns, each next 5 ns, schematic, CI run of 40c1a7f), the 1 dB
-point is 14.08 dBm with 6.66% PAE. Its gain is thinnest at slow_hot (11.6 dB
-of S21, 11.1 dB of tone gain) and at the crossing of slow HBTs with fast
-passives, outside the locked corners (9.19 dB of tone gain, `make
-crossed`). It is stable inside and out: every interstage node rings down
-after a kick with every lead at twice its estimate. doc/design_notes.rst gives the stage
-ledger, the held ledger at slow_hot, the interface tables and every failure
-met on the way.
+corner on the schematic. On the staircase (CI run of 7115491) the 1 dB
+point lies 0.1 to 1.3 dB under saturation, at 13.45 dBm at slow_hot and
+14.6 to 17.3 dBm at the other corners, with 6.1 to 10.6% PAE there. Held at
+slow_hot (bench cw, the first level 20 ns, each next 5 ns, schematic, CI
+run of 7115491), the 1 dB point is 14.08 dBm with 6.66% PAE. Its gain is
+thinnest at slow_hot (11.6 dB of S21, 11.1 dB of tone gain, CI run of
+7115491) and at the crossing of slow HBTs with fast passives, outside the
+locked corners (9.19 dB of tone gain, schematic, `make crossed` on
+40c1a7f). It is stable inside and out: every interstage node rings down
+after a kick with every lead at twice its estimate. doc/design_notes.rst
+gives the stage ledger, the held ledger at slow_hot, the interface tables
+and every failure met on the way.
 
 The swing split (row swing_ratio) is also read at every crossing of both
 supply ranges and both ends of the temperature range with the slow, typical
-and fast process (`make swing`, 24 staircases, schematic). It lies between
-0.840 and 1.060 at 23 of them. At the fast process, -20 C, 2.4 V and
-1.55 V the sweep fails its settling test at a level past Psat, so that
-crossing has no figure and the swing ratio is not shown to hold there.
-Held at the slow process and -20 C (`make swing-held`) the ratio reads
-1.098 at 2.4 V and 1.101 at 2.6 V, and held at fast_cold 0.825 (`signoff
-sim sweeps/swing.toml cw` at that corner). With each supply fed through
-0.1 ohm instead of 0.5 ohm it reads 0.016 higher at the slow process, -20 C
-and 2.6 V (a copy of the psweep deck). The gap reaches 1.47 dB at the slow
-process, -20 C, 2.6 V and 1.55 V, against the specification's 1.5 dB.
+and fast process (`make swing` on 40c1a7f, 24 staircases, schematic). It
+lies between 0.840 and 1.060 at 23 of them. At the fast process, -20 C,
+2.4 V and 1.55 V the sweep fails its settling test at a level past Psat, so
+that crossing has no figure and the swing ratio is not shown to hold there.
+Held (schematic), it reads 1.098 at the slow process, -20 C and 2.4 V and
+1.101 at 2.6 V (`make swing-held` on 40c1a7f), and 0.825 at fast_cold
+(`signoff sim sweeps/swing.toml cw` at that corner on 40c1a7f). On the staircase with each supply
+fed through 0.1 ohm instead of 0.5 ohm (schematic, a copy of the psweep
+deck) it reads 0.016 higher at the slow process, -20 C and 2.6 V. The
+staircase's gap reaches 1.47 dB at the slow process, -20 C, 2.6 V and
+1.55 V (`make swing`), against the specification's 1.5 dB.
 
 Five of the project's own rows stay open after three recorded attempts
-each, with their analysis in signoff/pending. The peak current, read from
-each device's transport current, which the card's ikf bounds, reaches 5.2
-to 6.2 mA per emitter through Psat, in the class-AB D0, which passes the
-input current of a level 8 to 10 dB past its 1 dB point, or in the stack at
-the fast corners. The clamped stack swings past 2 V of Vce at its knee
-whatever its load line (design review, R23). The stack's DC split at oP1dB
-(row vce_imbalance) is off by up to 140 mV at slow_hot, because the stack's
+each, with their analysis in signoff/pending (staircase figures of the CI
+run of 7115491, schematic). The peak current, read from each device's
+transport current, which the card's ikf bounds, reaches 5.2 to 6.2 mA per
+emitter through Psat, in the class-AB D0, which passes the input current
+of a level 8 to 10 dB past its 1 dB point, or in the stack at the fast
+corners. The clamped stack swings past 2 V of Vce at its knee whatever its
+load line (design review, R23). The stack's DC split at oP1dB (row
+vce_imbalance) is off by up to 140 mV at slow_hot, because the stack's
 current at oP1dB is five times its rest current. The stack's rest current
 falls to 13 mA at -20 C by design (row startup_current). The followers of
 vb_drv3 and vb_low ring after a small load step with a damping ratio near
@@ -145,11 +148,11 @@ slow_hot; this stands in signoff/pending as transient_step.
 Two planted faults stand in tests/faults/. An interstage capacitor entered
 in pF instead of fF, and the mid-node inductor entered ten times too large,
 are both caught by row gain of the short sparam bench (the second takes S21
-to 5.8 dB at slow_hot, CI run of 40c1a7f).
+to 5.8 dB at slow_hot, CI run of 7115491).
 
 ![Power sweep at tt](doc/psweep_tt.png)
 
-The plot is the tt level table of the CI run of commit 40c1a7f (schematic),
+The plot is the tt level table of the CI run of commit 7115491 (schematic),
 drawn by measure.plot; `make plots` runs the main job and draws it again.
 
 ## How the power sweep is measured
@@ -198,18 +201,18 @@ the levels do not bracket that point.
 
 ## CI time
 
-A clean-clone CI run (`.ci/run` in a fresh clone of commit 40c1a7f with the
-specification's files beside it, an empty HOME, 8 cores, with one held run
-of `signoff sim` beside it for most of its time) took 1,689 s, of which
-1,644 s were sign-off simulation and checks, planted faults included, and
-ended SIGNOFF OPEN. Its processes used 117.6 CPU-minutes, within the
+A CI run in a fresh clone of commit 7115491 (`.ci/run` with an empty HOME,
+in a temporary folder with nothing beside the clone, so that `signoff run`
+printed the lock check as not applicable, 8 cores) took 1,550 s, of which
+1,514 s were sign-off simulation and checks, planted faults included, and
+ended SIGNOFF OPEN. Its processes used 108.9 CPU-minutes, within the
 project's budget of 150, which a machine of two cores needs to finish
 within CI's 120 minutes. The overdrive bench (30 ns of drive at a 0.3 ps
-step) is the longest: its runs took 6 minutes at slow_hot and 10 to 17 at
+step) is the longest: its runs took 5 minutes at slow_hot and 9 to 17 at
 the other corners (doc/design_notes.rst, "Overdrive bench run time"). The
-held bench took 18 minutes at slow_hot and the power sweep 4 to 5 minutes a
-corner. CI prints its wall time and its CPU
-total at the end. A run pinned to two cores has not been made.
+held bench took 19 minutes at slow_hot and the power sweep about 3 minutes
+a corner. CI prints its wall time and its CPU total at the end. A run
+pinned to two cores has not been made.
 
 ## Quick start
 
